@@ -1,0 +1,40 @@
+# MOSWUR build and verification
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/moswur.toml
+PIN     ?= -45
+CORNER  ?= tt
+
+.PHONY: all test signoff sim corners mc clean
+
+all: cosim
+
+UNIT_TESTS :=
+
+include mk/*.mk
+
+.PHONY: unit
+unit: $(UNIT_TESTS)
+
+sim: cosim
+	$(SIGNOFF) sim $(CONFIG) burst --corner $(CORNER) --at pin_dbm=$(PIN)
+
+corners: cosim
+	for bench in gain gain_temp supply_rejection burst; do \
+	  for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+mc:
+	$(SIGNOFF) sim $(CONFIG) latch_offset --corner tt --samples 40
+	$(SIGNOFF) sim $(CONFIG) supply_rejection --corner tt --samples 30
+
+test: cosim unit
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Decide the burst bits and read the shifted-out ones count from a burst run."""
+import os
+import sys
+
+
+class BadRun(Exception):
+    pass
+
+
+def read_params(path):
+    params = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise BadRun(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
+            params[words[0]] = words[1]
+    for name in ("tstart", "tbit", "tclk", "vdd", "bits"):
+        if name not in params:
+            raise BadRun(f"{path}: no {name}")
+    try:
+        timing = {name: float(params[name]) for name in ("tstart", "tbit", "tclk", "vdd")}
+    except ValueError as error:
+        raise BadRun(f"{path}: {error}")
+    bits = params["bits"]
+    if not bits or set(bits) - {"0", "1"}:
+        raise BadRun(f"{path}: bits must be 0s and 1s, got {bits!r}")
+    return timing, [int(bit) for bit in bits]
+
+
+def read_wave(path):
+    # wrdata writes a time and a value column for each vector: data, tst_dout, clk
+    time, data, dout, clock = [], [], [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 6:
+                raise BadRun(f"{path}:{number}: expected 6 columns, got {len(words)}")
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise BadRun(f"{path}:{number}: not a number in {line.strip()!r}")
+            time.append(values[0])
+            data.append(values[1])
+            dout.append(values[3])
+            clock.append(values[5])
+    if len(time) < 2:
+        raise BadRun(f"{path}: no waveform")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise BadRun(f"{path}: time is not increasing")
+    return time, data, dout, clock
+
+
+def value_at(time, values, when):
+    if when < time[0] or when > time[-1]:
+        raise BadRun(f"sample at {when:.4g} s lies outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = (when - time[low]) / span if span > 0 else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+def rising_edges(time, clock, threshold):
+    edges = []
+    for index in range(1, len(time)):
+        before, after = clock[index - 1], clock[index]
+        if before < threshold <= after:
+            share = (threshold - before) / (after - before)
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return edges
+
+
+def decide(timing, bits, time, data, clock):
+    """Return the decided bits: the latch sample taken at the clock edge nearest each mid-bit."""
+    threshold = timing["vdd"] / 2
+    edges = rising_edges(time, clock, threshold)
+    if not edges:
+        raise BadRun("the clock never rises")
+    decided = []
+    for index in range(len(bits)):
+        middle = timing["tstart"] + (index + 0.5) * timing["tbit"]
+        edge = min(edges, key=lambda candidate: (abs(candidate - middle), candidate))
+        if abs(edge - middle) > timing["tclk"]:
+            raise BadRun(f"no clock edge near mid-bit {index}")
+        # The latch output settles within a quarter clock and holds to the next edge.
+        level = value_at(time, data, edge + 0.8 * timing["tclk"])
+        decided.append(1 if level > threshold else 0)
+    return decided
+
+
+def read_count(timing, time, dout, clock):
+    """Return the 9-bit count that follows the first start bit on tst_dout."""
+    threshold = timing["vdd"] / 2
+    edges = rising_edges(time, clock, threshold)
+    samples = [value_at(time, dout, edge + 0.5 * timing["tclk"]) > threshold
+               for edge in edges if edge + 0.5 * timing["tclk"] <= time[-1]]
+    if True not in samples:
+        raise BadRun("tst_dout never sends a start bit")
+    start = samples.index(True)
+    frame = samples[start + 1:start + 10]
+    if len(frame) < 9:
+        raise BadRun("the run ends inside the count frame")
+    count = 0
+    for bit in frame:
+        count = 2 * count + int(bit)
+    return count
+
+
+def main(folder):
+    timing, bits = read_params(os.path.join(folder, "burst_params.txt"))
+    time, data, dout, clock = read_wave(os.path.join(folder, "burst_wave.txt"))
+    decided = decide(timing, bits, time, data, clock)
+    errors = sum(sent != got for sent, got in zip(bits, decided))
+
+    print("bit  sent  decided")
+    for index, (sent, got) in enumerate(zip(bits, decided)):
+        print(f"{index:3d}  {sent:4d}  {got:7d}{'  error' if sent != got else ''}")
+    print(f"bit_errors = {errors}")
+    print(f"count_ones = {read_count(timing, time, dout, clock)}")
+
+
+if __name__ == "__main__":
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        main(folder)
+    except (BadRun, OSError) as error:
+        print(f"burst_decide: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,33 @@
+* tcbias: temperature-tracking gate bias for the LNA
+.subckt tcbias vbias_f vcas_f vdd vss
+
+* two-material divider from vdd to the replica of M1
+XRcas vdd ncas vss rppd w=1u l=2u b=0
+* cascode tap, one rppd segment of the top leg
+XRtop ncas ndiv vss rhigh w=0.5u l=4u b=0
+* 12 kohm of rhigh at -2300 ppm/K, so the divider current rises about 35% over temperature
+XRbot ndiv nmr vss rppd w=1u l=1u b=0
+* bottom leg, a small boost above the replica
+XMR nmr nmr nrs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.54p ad=0.54p ps=4.54u pd=4.54u
+* one finger of M1, so M1 carries five times the divider current
+XRs1 nrs nrs1 vss rppd w=2u l=10u b=0
+XRs2 nrs1 nrs2 vss rppd w=2u l=10u b=0
+XRs3 nrs2 nrs3 vss rppd w=2u l=10u b=0
+XRs4 nrs3 nrs4 vss rppd w=2u l=10u b=0
+XRs5 nrs4 vss vss rppd w=2u l=10u b=0
+* five of M1's degeneration units in series
+
+* filtered taps
+XRf ndiv vbias_f vss rhigh w=0.5u l=300u b=0
+* about 800 kohm against Cf gives a corner near 1 kHz
+XCf vbias_f vss cap_cmim w=60u l=60u
+XRfc ncas vcas_f vss rhigh w=0.5u l=400u b=0
+XCfc vcas_f vss cap_cmim w=50u l=50u
+* 1.1 Mohm and 3.7 pF, because ripple on vcas_f moves M1's drain and so lna_out against vdd
+
+* estimated wire capacitance
+Cw_div ndiv vss 5f
+Cw_cas ncas vss 5f
+Cw_mr nmr vss 3f
+Cw_rs nrs vss 3f
+.ends tcbias

@@ -1,0 +1,12 @@
+tst_dout reader: a 40 ns glitch ahead of the start bit
+* expect: Error: tst_dout start bit is shorter than a clk period
+* absent: count_ones
+Vdd vdd 0 1.2
+Vdout tst_dout 0 PWL(0 0 2000n 0 2001n 1.2 2040n 1.2 2041n 0 3000n 0 3001n 1.2 3250n 1.2 3251n 0 3500n 0 3501n 1.2 3750n 1.2 3751n 0 4000n 0 4001n 1.2 4500n 1.2 4501n 0 4750n 0 4751n 1.2 5000n 1.2 5001n 0 5250n 0 5251n 1.2 5500n 1.2 5501n 0)
+Rdout tst_dout 0 100k
+.control
+set num_threads=1
+tran 1n 8u 0 5n
+.endc
+.include $ROOT/rtl/tst_dout_read.spice
+.end

@@ -1,0 +1,13 @@
+* latch offset: +20 mV on the p side at half the ramp rate
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include spice/latch.spice
+.option reltol=1e-4 method=gear
+.temp 27
+
+.include bench/latch_offset.spice
+.param known_p=20m
+.param slope=2e3
+.end

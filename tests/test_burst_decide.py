@@ -1,0 +1,121 @@
+"""Known-answer tests of the burst decision and count read-out."""
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import burst_decide  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "burst_decide.py")
+BITS = "1010101010100101"
+VDD = 1.2
+TSTART, TBIT, TCLK, TSTOP = 2e-6, 1e-6, 250e-9, 21e-6
+
+
+def write_run(folder, decision, count_frame=None, frame_start=18.25e-6, bits=BITS, step=1e-9):
+    """decision(edge_time) gives the latch's bit after each clock edge."""
+    with open(os.path.join(folder, "burst_params.txt"), "w") as handle:
+        handle.write(f"tstart {TSTART}\ntbit {TBIT}\ntclk {TCLK}\nvdd {VDD}\nbits {bits}\n")
+    edges = [index * TCLK for index in range(int(TSTOP / TCLK) + 1)]
+    frame = []
+    if count_frame is not None:
+        frame = [1] + [int(bit) for bit in format(count_frame, "09b")]
+    lines = []
+    steps = int(TSTOP / step)
+    for index in range(steps + 1):
+        time = index * step
+        last = int(time // TCLK)
+        phase = time - last * TCLK
+        clock = VDD * min(phase / 1e-9, 1.0) if phase < TCLK / 2 else VDD * max(0.0, 1 - (phase - TCLK / 2) / 1e-9)
+        edge = edges[last] if phase >= 2e-9 else edges[last] - TCLK
+        data = VDD * decision(edge) if edge >= 0 else 0.0
+        slot = int(round((edge - frame_start) / TCLK)) if edge >= 0 else -1
+        dout = VDD * frame[slot] if 0 <= slot < len(frame) else 0.0
+        lines.append(f"{time:.12e} {data:.6e} {time:.12e} {dout:.6e} {time:.12e} {clock:.6e}\n")
+    with open(os.path.join(folder, "burst_wave.txt"), "w") as handle:
+        handle.writelines(lines)
+
+
+def sent_bit(time, latency=100e-9, bits=BITS):
+    index = int((time - latency - TSTART) // TBIT)
+    return int(bits[index]) if 0 <= index < len(bits) else 0
+
+
+def run_script(folder):
+    result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = int(value)
+    return result.returncode, figures
+
+
+class KnownAnswers(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def test_clean_burst_and_count(self):
+        write_run(self.folder, sent_bit, count_frame=13)
+        code, figures = run_script(self.folder)
+        self.assertEqual(code, 0)
+        self.assertEqual(figures, {"bit_errors": 0, "count_ones": 13})
+
+    def test_count_bit_order(self):
+        # 13 read LSB first would be 352
+        write_run(self.folder, sent_bit, count_frame=0b100000010)
+        self.assertEqual(run_script(self.folder)[1]["count_ones"], 258)
+
+    def test_inverted_data_fails_every_bit(self):
+        write_run(self.folder, lambda time: 1 - sent_bit(time), count_frame=1)
+        self.assertEqual(run_script(self.folder)[1]["bit_errors"], 16)
+
+    def test_two_flipped_bits(self):
+        def decision(time):
+            bit = sent_bit(time)
+            middle_of = [TSTART + (k + 0.5) * TBIT for k in (3, 12)]
+            return 1 - bit if any(abs(time - middle) < 1e-9 for middle in middle_of) else bit
+        write_run(self.folder, decision, count_frame=1)
+        self.assertEqual(run_script(self.folder)[1]["bit_errors"], 2)
+
+    def test_sample_nearest_mid_bit_after(self):
+        # Only the edge at mid-bit carries the right bit; its neighbours carry the wrong one.
+        def decision(time):
+            offset = (time - TSTART) % TBIT
+            right = sent_bit(time, latency=0)
+            return right if abs(offset - TBIT / 2) < 1e-9 else 1 - right
+        write_run(self.folder, decision, count_frame=1)
+        self.assertEqual(run_script(self.folder)[1]["bit_errors"], 0)
+
+    def test_sample_nearest_mid_bit_half_period(self):
+        # A factor of 2 in the bit period picks other edges and must show errors.
+        timing = {"tstart": TSTART, "tbit": TBIT / 2, "tclk": TCLK, "vdd": VDD}
+        write_run(self.folder, sent_bit, count_frame=1)
+        time, data, _, clock = burst_decide.read_wave(os.path.join(self.folder, "burst_wave.txt"))
+        decided = burst_decide.decide(timing, [int(bit) for bit in BITS], time, data, clock)
+        self.assertGreater(sum(int(sent) != got for sent, got in zip(BITS, decided)), 3)
+
+    def test_missing_wave_fails(self):
+        write_run(self.folder, sent_bit, count_frame=1)
+        os.remove(os.path.join(self.folder, "burst_wave.txt"))
+        self.assertNotEqual(run_script(self.folder)[0], 0)
+
+    def test_garbled_line_fails(self):
+        write_run(self.folder, sent_bit, count_frame=1)
+        with open(os.path.join(self.folder, "burst_wave.txt"), "a") as handle:
+            handle.write("2.1e-05 0.0 2.1e-05 nan? 2.1e-05\n")
+        self.assertNotEqual(run_script(self.folder)[0], 0)
+
+    def test_no_start_bit_fails(self):
+        write_run(self.folder, sent_bit, count_frame=None)
+        self.assertNotEqual(run_script(self.folder)[0], 0)
+
+    def test_frame_cut_short_fails(self):
+        write_run(self.folder, sent_bit, count_frame=5, frame_start=TSTOP - 3 * TCLK)
+        self.assertNotEqual(run_script(self.folder)[0], 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
