@@ -3,14 +3,23 @@ MOSWUR burst through the whole receiver
 .include bench/match.spice
 .include bench/controller.spice
 .param pin_dbm=-45 ripple_vpp=0
-.param tstart=2u tbit=1u tclk=250n tstop=21u
+.param tstart=2u tbit=1u tclk=250n
+.param readout_first=19.6u readout_period=1.25u
 .csparam tstart={tstart}
 .csparam tbit={tbit}
 .csparam tclk={tclk}
 .csparam vsupply={vdd}
+.csparam ripple={ripple_vpp}
+.csparam readout_first={readout_first}
+.csparam readout_period={readout_period}
+
+* Gear damps the carrier at this step count and lost 15% of the detector step against
+* reltol=1e-4. Trapezoidal at 1e-3 came within 2% in a third of the steps, and xmu=0.4
+* keeps it from stalling at clock edges.
+.option method=trap reltol=1e-3 xmu=0.4
 
 * supply with core switching ripple
-* Ripple edges fall on clock rising edges, so the latch always sees the same phase.
+* The control section moves the ripple phase; the average supply is vdd.
 vdd vdd_dc 0 {vdd-ripple_vpp/2}
 vripple vdd vdd_dc pulse(0 {ripple_vpp} 0 1n 1n 24n 50n)
 
@@ -37,31 +46,98 @@ Cpad test_pad 0 10p
 Xctl clk rst_n data tst_clk tst_din sel_bias sel_bb tst_dout controller
 Xdout tst_dout_b tst_dout vbench 0 sg13g2_inv_1
 
-* tester: reset, then count ones over 32 clocks of the 0xA5 byte
-* The tester clock runs at 800 kHz and sends 1, 100. Its last rise at 9.1 us is first
-* seen by the clk edge at 9.25 us, so the controller counts its edges 10.5 us to 18.25 us,
-* which hold the latch decisions of 10.25 us to 18 us, the four of each 0xA5 bit.
+* tester: reset, count ones over the 32 clocks of 0xA5, then read the count
+* Pins change 100 ns after a clk rise, and tst_din on the falls of tst_clk. The command
+* 1, 100 ends with a rise at 9.1 us, first seen by the clk edge at 9.25 us, so the
+* controller counts its edges 10.5 us to 18.25 us, which hold the latch decisions of
+* 10.25 us to 18 us, the four of each 0xA5 bit. The read-out runs at 800 kHz from 19.6 us.
 vrst rst_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
 Rrst rst_src rst_n 1k
-vtclk tclk_src 0 pwl(0 0 5.35u 0 5.351u {vdd} 5.975u {vdd} 5.976u 0 6.6u 0 6.601u {vdd} 7.225u {vdd} 7.226u 0
-+ 7.85u 0 7.851u {vdd} 8.475u {vdd} 8.476u 0 9.1u 0 9.101u {vdd} 9.725u {vdd} 9.726u 0)
+vtclk tclk_src 0 pwl(0 0 5.350u 0 5.351u {vdd} 5.975u {vdd} 5.976u 0
++ 6.600u 0 6.601u {vdd} 7.225u {vdd} 7.226u 0 7.850u 0 7.851u {vdd} 8.475u {vdd} 8.476u 0
++ 9.100u 0 9.101u {vdd} 9.725u {vdd} 9.726u 0 19.600u 0 19.601u {vdd} 20.225u {vdd} 20.226u 0
++ 20.850u 0 20.851u {vdd} 21.475u {vdd} 21.476u 0 22.100u 0 22.101u {vdd} 22.725u {vdd} 22.726u 0
++ 23.350u 0 23.351u {vdd} 23.975u {vdd} 23.976u 0 24.600u 0 24.601u {vdd} 25.225u {vdd} 25.226u 0
++ 25.850u 0 25.851u {vdd} 26.475u {vdd} 26.476u 0 27.100u 0 27.101u {vdd} 27.725u {vdd} 27.726u 0
++ 28.350u 0 28.351u {vdd} 28.975u {vdd} 28.976u 0 29.600u 0 29.601u {vdd} 30.225u {vdd} 30.226u 0
++ 30.850u 0 30.851u {vdd} 31.475u {vdd} 31.476u 0 32.100u 0 32.101u {vdd} 32.725u {vdd} 32.726u 0)
 Rtclk tclk_src tst_clk 1k
-vtdin tdin_src 0 pwl(0 0 4.7u 0 4.701u {vdd} 7.2u {vdd} 7.201u 0)
+vtdin tdin_src 0 pwl(0 0 4.725u 0 4.726u {vdd} 7.225u {vdd} 7.226u 0)
 Rtdin tdin_src tst_din 1k
 
 .control
-save v(data) v(tst_dout) v(clk) i(vdd) v(env)
-tran 1n 21u
+save v(data) v(tst_dout) v(clk) i(vdd) v(xrx.lat_p) v(xrx.lat_n)
+
+* ripple phase search
+* The latch samples one ripple phase, so the residue acts as an offset of either sign.
+* Short carrier-free runs at eight phases find the phases of the largest positive and
+* negative residue at the latch input, and the burst runs at both.
+setplot const
+let phase_plus = 0
+let phase_minus = 0
+let phases = vector(8)*6.25n
+let residue = vector(8)
+if ripple > 0
+  let index = 0
+  repeat 8
+    let phase = const.phases[const.index]
+    alter @vripple[pulse] = [ 0 $&ripple $&phase 1n 1n 24n 50n ]
+    tran 1n 1.8u
+    let latch_diff = v(xrx.lat_p) - v(xrx.lat_n)
+    meas tran r1 find latch_diff at=1u
+    meas tran r2 find latch_diff at=1.25u
+    meas tran r3 find latch_diff at=1.5u
+    meas tran r4 find latch_diff at=1.75u
+    let const.residue[const.index] = (r1 + r2 + r3 + r4)/4
+    let const.index = const.index + 1
+  end
+  setplot const
+  let residue = residue - mean(residue)
+  let top = residue[0]
+  let bottom = residue[0]
+  let index = 0
+  repeat 8
+    if residue[index] > top
+      let top = residue[index]
+      let phase_plus = phases[index]
+    end
+    if residue[index] < bottom
+      let bottom = residue[index]
+      let phase_minus = phases[index]
+    end
+    let index = index + 1
+  end
+  let residue_plus_mv = 1000*top
+  let residue_minus_mv = 1000*bottom
+  let phase_plus_ns = 1e9*phase_plus
+  let phase_minus_ns = 1e9*phase_minus
+  print residue_plus_mv residue_minus_mv phase_plus_ns phase_minus_ns
+  alter @vripple[pulse] = [ 0 $&ripple $&phase_plus 1n 1n 24n 50n ]
+end
+
+* burst and read-out
+tran 1n 33.4u
 meas tran supply_avg avg i(vdd) from=2u to=18u
 let supply_ua = -supply_avg*1e6
+print supply_ua
+rusage time totaltime tranpoints accept rejected traniter
 linearize v(data) v(tst_dout) v(clk)
 wrdata burst_wave.txt v(data) v(tst_dout) v(clk)
+
+* burst again at the other ripple phase
+if ripple > 0
+  alter @vripple[pulse] = [ 0 $&ripple $&phase_minus 1n 1n 24n 50n ]
+  tran 1n 18.5u
+  linearize v(data) v(tst_dout) v(clk)
+  wrdata burst_wave_phase.txt v(data) v(tst_dout) v(clk)
+end
+
 echo "tstart $&tstart" > burst_params.txt
 echo "tbit $&tbit" >> burst_params.txt
 echo "tclk $&tclk" >> burst_params.txt
 echo "vdd $&vsupply" >> burst_params.txt
+echo "readout_first $&readout_first" >> burst_params.txt
+echo "readout_period $&readout_period" >> burst_params.txt
 echo "bits 1010101010100101" >> burst_params.txt
-print supply_ua
-rusage totaltime traniter trancuriters
 .endc
 .end

@@ -18,11 +18,12 @@ def read_params(path):
             if len(words) != 2:
                 raise BadRun(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
             params[words[0]] = words[1]
-    for name in ("tstart", "tbit", "tclk", "vdd", "bits"):
+    numbers = ("tstart", "tbit", "tclk", "vdd", "readout_first", "readout_period")
+    for name in numbers + ("bits",):
         if name not in params:
             raise BadRun(f"{path}: no {name}")
     try:
-        timing = {name: float(params[name]) for name in ("tstart", "tbit", "tclk", "vdd")}
+        timing = {name: float(params[name]) for name in numbers}
     except ValueError as error:
         raise BadRun(f"{path}: {error}")
     bits = params["bits"]
@@ -99,35 +100,48 @@ def decide(timing, bits, time, data, clock):
     return decided
 
 
-def read_count(timing, time, dout, clock):
-    """Return the 9-bit count that follows the first start bit on tst_dout."""
+def read_count(timing, time, dout):
+    """Return the 9-bit count of the tester read-out frame on tst_dout.
+
+    The tester samples 50 ns before each of its read-out rises: ready, then the count
+    MSB first, then the stop bit, and after the eleventh rise tst_dout must be back at 0.
+    """
     threshold = timing["vdd"] / 2
-    edges = rising_edges(time, clock, threshold)
-    samples = [value_at(time, dout, edge + 0.5 * timing["tclk"]) > threshold
-               for edge in edges if edge + 0.5 * timing["tclk"] <= time[-1]]
-    if True not in samples:
-        raise BadRun("tst_dout never sends a start bit")
-    start = samples.index(True)
-    frame = samples[start + 1:start + 10]
-    if len(frame) < 9:
-        raise BadRun("the run ends inside the count frame")
+    samples = []
+    for index in range(12):
+        when = timing["readout_first"] + index * timing["readout_period"] - 50e-9
+        samples.append(value_at(time, dout, when) > threshold)
+    if not samples[0]:
+        raise BadRun("tst_dout shows no ready before the read-out")
+    if not samples[10]:
+        raise BadRun("tst_dout stop bit is 0, so the frame is rejected")
+    if samples[11]:
+        raise BadRun("tst_dout stays high after the stop bit")
     count = 0
-    for bit in frame:
+    for bit in samples[1:10]:
         count = 2 * count + int(bit)
     return count
 
 
 def main(folder):
     timing, bits = read_params(os.path.join(folder, "burst_params.txt"))
-    time, data, dout, clock = read_wave(os.path.join(folder, "burst_wave.txt"))
-    decided = decide(timing, bits, time, data, clock)
-    errors = sum(sent != got for sent, got in zip(bits, decided))
-
-    print("bit  sent  decided")
-    for index, (sent, got) in enumerate(zip(bits, decided)):
-        print(f"{index:3d}  {sent:4d}  {got:7d}{'  error' if sent != got else ''}")
-    print(f"bit_errors = {errors}")
-    print(f"count_ones = {read_count(timing, time, dout, clock)}")
+    waves = ["burst_wave.txt"]
+    # A ripple run repeats the burst at a second ripple phase.
+    if os.path.exists(os.path.join(folder, "burst_wave_phase.txt")):
+        waves.append("burst_wave_phase.txt")
+    worst = 0
+    for name in waves:
+        time, data, dout, clock = read_wave(os.path.join(folder, name))
+        decided = decide(timing, bits, time, data, clock)
+        errors = sum(sent != got for sent, got in zip(bits, decided))
+        worst = max(worst, errors)
+        print(f"{name}: bit  sent  decided")
+        for index, (sent, got) in enumerate(zip(bits, decided)):
+            print(f"{index:3d}  {sent:4d}  {got:7d}{'  error' if sent != got else ''}")
+        if name == "burst_wave.txt":
+            count = read_count(timing, time, dout)
+    print(f"bit_errors = {worst}")
+    print(f"count_ones = {count}")
 
 
 if __name__ == "__main__":

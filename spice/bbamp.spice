@@ -8,6 +8,10 @@ XRref_top vdd vb_in vss rppd w=0.5u l=216u b=0     $ 110 k, same material as the
 XRref_tap vb_in nbias vss rppd w=0.5u l=65u b=0     $ 33 k, 0.2 V tail headroom
 XMref nbias nbias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ long L for mirror accuracy
 XCvb vb_in vss cap_cmim w=36.5u l=36.5u     $ 2 pF, quiets the input bias node
+* The reference current moves 1.7 times as fast as vdd. Unfiltered, supply ripple
+* moved both tails and, through mismatch, the difference at the latch.
+XRnb nbias nbias_f vss rhigh w=0.5u l=1000u b=0     $ 2.7 M, with Cnb a 12 kHz pole: 1 MHz ripple down 40 dB
+XCnb nbias_f vss cap_cmim w=58u l=58u     $ 5 pF
 
 * input coupling
 XCin_p det_p in_p cap_cmim w=36.5u l=36.5u     $ 2 pF, over ten times the pair's gate
@@ -19,20 +23,20 @@ XRin_n in_n vb_in vss rhigh w=0.5u l=820u b=0
 * Mirror units are repeated because one 16 um wide device mirrors 40% high in weak inversion.
 XM1p bb1_n in_p tail1 vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u    $ wide for gm/Id near weak inversion, 16 um2 for offset
 XM1n bb1_p in_n tail1 vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMt1a tail1 nbias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ four Mref units, 24 uA
-XMt1b tail1 nbias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMt1c tail1 nbias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMt1d tail1 nbias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMt1a tail1 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ four Mref units, 24 uA
+XMt1b tail1 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMt1c tail1 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMt1d tail1 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRL1p vdd bb1_p vss rppd w=1u l=126u b=0     $ 32 k, gm RL of 5.6 (15 dB)
 XRL1n vdd bb1_n vss rppd w=1u l=126u b=0
 
 * stage 2, limiting near 0.8 V pp differential
 XM2p bb_n bb1_p tail2 vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u    $ same as stage 1, nearly switched by 170 mV
 XM2n bb_p bb1_n tail2 vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMt2a tail2 nbias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ four Mref units, 24 uA
-XMt2b tail2 nbias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMt2c tail2 nbias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMt2d tail2 nbias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMt2a tail2 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ four Mref units, 24 uA
+XMt2b tail2 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMt2c tail2 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMt2d tail2 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRL2p vdd bb_p vss rppd w=1u l=80u b=0     $ 20.6 k, 26 uA x RL2 gives 0.8 V pp at 85 mV in
 XRL2n vdd bb_n vss rppd w=1u l=80u b=0
 
@@ -63,6 +67,7 @@ Cw_lat_n lat_n vss 5f
 Cw_tail1 tail1 vss 2f
 Cw_tail2 tail2 vss 2f
 Cw_nbias nbias vss 4f
+Cw_nbias_f nbias_f vss 4f
 Cw_vb_in vb_in vss 4f
 Cw_vcm_lat vcm_lat vss 4f
 .ends bbamp

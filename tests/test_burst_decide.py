@@ -11,19 +11,26 @@ import burst_decide  # noqa: E402
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "burst_decide.py")
 BITS = "1010101010100101"
 VDD = 1.2
-TSTART, TBIT, TCLK, TSTOP = 2e-6, 1e-6, 250e-9, 21e-6
+TSTART, TBIT, TCLK = 2e-6, 1e-6, 250e-9
+READOUT_FIRST, READOUT_PERIOD = 20e-6, 1.25e-6
+TSTOP = READOUT_FIRST + 12 * READOUT_PERIOD
 
 
-def write_run(folder, decision, count_frame=None, frame_start=18.25e-6, bits=BITS, step=1e-9):
-    """decision(edge_time) gives the latch's bit after each clock edge."""
+def write_run(folder, decision, count_frame=None, ready=18.5e-6, stop=1, tstop=TSTOP, bits=BITS, step=2e-9):
+    """decision(edge_time) gives the latch's bit after each clock edge.
+
+    tst_dout shows ready from the time ready, and each tester rise advances it by one
+    bit, 600 ns late: the count MSB first, the stop bit, then 0.
+    """
     with open(os.path.join(folder, "burst_params.txt"), "w") as handle:
-        handle.write(f"tstart {TSTART}\ntbit {TBIT}\ntclk {TCLK}\nvdd {VDD}\nbits {bits}\n")
-    edges = [index * TCLK for index in range(int(TSTOP / TCLK) + 1)]
+        handle.write(f"tstart {TSTART}\ntbit {TBIT}\ntclk {TCLK}\nvdd {VDD}\nbits {bits}\n"
+                     f"readout_first {READOUT_FIRST}\nreadout_period {READOUT_PERIOD}\n")
+    edges = [index * TCLK for index in range(int(tstop / TCLK) + 1)]
     frame = []
     if count_frame is not None:
-        frame = [1] + [int(bit) for bit in format(count_frame, "09b")]
+        frame = [1] + [int(bit) for bit in format(count_frame, "09b")] + [stop, 0]
     lines = []
-    steps = int(TSTOP / step)
+    steps = int(tstop / step)
     for index in range(steps + 1):
         time = index * step
         last = int(time // TCLK)
@@ -31,8 +38,11 @@ def write_run(folder, decision, count_frame=None, frame_start=18.25e-6, bits=BIT
         clock = VDD * min(phase / 1e-9, 1.0) if phase < TCLK / 2 else VDD * max(0.0, 1 - (phase - TCLK / 2) / 1e-9)
         edge = edges[last] if phase >= 2e-9 else edges[last] - TCLK
         data = VDD * decision(edge) if edge >= 0 else 0.0
-        slot = int(round((edge - frame_start) / TCLK)) if edge >= 0 else -1
-        dout = VDD * frame[slot] if 0 <= slot < len(frame) else 0.0
+        if frame and time >= ready:
+            slot = sum(1 for rise in range(11) if time >= READOUT_FIRST + rise * READOUT_PERIOD + 600e-9)
+            dout = VDD * frame[slot]
+        else:
+            dout = 0.0
         lines.append(f"{time:.12e} {data:.6e} {time:.12e} {dout:.6e} {time:.12e} {clock:.6e}\n")
     with open(os.path.join(folder, "burst_wave.txt"), "w") as handle:
         handle.writelines(lines)
@@ -108,12 +118,33 @@ class KnownAnswers(unittest.TestCase):
             handle.write("2.1e-05 0.0 2.1e-05 nan? 2.1e-05\n")
         self.assertNotEqual(run_script(self.folder)[0], 0)
 
-    def test_no_start_bit_fails(self):
+    def test_count_of_256(self):
+        write_run(self.folder, sent_bit, count_frame=256)
+        self.assertEqual(run_script(self.folder)[1]["count_ones"], 256)
+
+    def test_no_ready_fails(self):
         write_run(self.folder, sent_bit, count_frame=None)
         self.assertNotEqual(run_script(self.folder)[0], 0)
 
+    def test_late_ready_fails(self):
+        write_run(self.folder, sent_bit, count_frame=16, ready=READOUT_FIRST + 0.1e-6)
+        self.assertNotEqual(run_script(self.folder)[0], 0)
+
+    def test_stop_bit_zero_fails(self):
+        write_run(self.folder, sent_bit, count_frame=16, stop=0)
+        self.assertNotEqual(run_script(self.folder)[0], 0)
+
     def test_frame_cut_short_fails(self):
-        write_run(self.folder, sent_bit, count_frame=5, frame_start=TSTOP - 3 * TCLK)
+        write_run(self.folder, sent_bit, count_frame=5, tstop=READOUT_FIRST + 6 * READOUT_PERIOD)
+        self.assertNotEqual(run_script(self.folder)[0], 0)
+
+    def test_missing_readout_parameter_fails(self):
+        write_run(self.folder, sent_bit, count_frame=1)
+        path = os.path.join(self.folder, "burst_params.txt")
+        with open(path) as handle:
+            kept = [line for line in handle if not line.startswith("readout_period")]
+        with open(path, "w") as handle:
+            handle.writelines(kept)
         self.assertNotEqual(run_script(self.folder)[0], 0)
 
 

@@ -13,23 +13,31 @@ Vrst rst_source 0 PWL(0 0 1000n 0 1001n {vdd})
 Rrst rst_source rst_n 1k
 Crst rst_n 0 10f
 
-* Tester at 500 kHz sends 1 1 0 0 (count 32). Its last rise (8.06 us) is first
-* seen by the clk edge at 8.125 us, so the counted edges run from 9.375 us to 17.125 us.
-Vtclk tclk_source 0 PWL(0 0 2060n 0 2061n {vdd} 3060n {vdd} 3061n 0 4060n 0 4061n {vdd} 5060n {vdd} 5061n 0
-+ 6060n 0 6061n {vdd} 7060n {vdd} 7061n 0 8060n 0 8061n {vdd} 9060n {vdd} 9061n 0)
+* Tester pins change 100 ns after a clk rise. At 500 kHz it sends 1 1 0 0 (count
+* 32). Its last rise (8.225 us) is first seen by the clk rise at 8.375 us, so the
+* counted clk rises run from 9.625 us to 17.375 us. It then reads the count at
+* 800 kHz with tst_din low, rising from 18.225 us every 1.25 us.
+Vtclk tclk_source 0 PWL(0 0 2225n 0 2226n {vdd} 3225n {vdd} 3226n 0 4225n 0 4226n {vdd} 5225n {vdd}
++ 5226n 0 6225n 0 6226n {vdd} 7225n {vdd} 7226n 0 8225n 0 8226n {vdd} 9225n {vdd} 9226n 0
++ 18225n 0 18226n {vdd} 18725n {vdd} 18726n 0 19475n 0 19476n {vdd} 19975n {vdd} 19976n 0
++ 20725n 0 20726n {vdd} 21225n {vdd} 21226n 0 21975n 0 21976n {vdd} 22475n {vdd} 22476n 0
++ 23225n 0 23226n {vdd} 23725n {vdd} 23726n 0 24475n 0 24476n {vdd} 24975n {vdd} 24976n 0
++ 25725n 0 25726n {vdd} 26225n {vdd} 26226n 0 26975n 0 26976n {vdd} 27475n {vdd} 27476n 0
++ 28225n 0 28226n {vdd} 28725n {vdd} 28726n 0 29475n 0 29476n {vdd} 29975n {vdd} 29976n 0
++ 30725n 0 30726n {vdd} 31225n {vdd} 31226n 0)
 Rtclk tclk_source tst_clk 1k
 Ctclk tst_clk 0 10f
-Vtdin tdin_source 0 PWL(0 0 1560n 0 1561n {vdd} 5560n {vdd} 5561n 0)
+Vtdin tdin_source 0 PWL(0 0 1225n 0 1226n {vdd} 5225n {vdd} 5226n 0)
 Rtdin tdin_source tst_din 1k
 Ctdin tst_din 0 10f
 
 * Latch data through the kit buffer: preamble 10101010, then 0xA5 with one bit
-* per 4 clk from 9.25 us, so the window holds exactly the byte (16 ones).
+* per 4 clk from 9.5 us, so the window holds exactly the byte (16 ones).
 * A window one clk early or late counts 15.
-Vdata data_source 0 PWL(0 0 1250n 0 1251n {vdd} 2250n {vdd} 2251n 0 3250n 0 3251n {vdd} 4250n {vdd} 4251n 0
-+ 5250n 0 5251n {vdd} 6250n {vdd} 6251n 0 7250n 0 7251n {vdd} 8250n {vdd} 8251n 0 9250n 0 9251n {vdd}
-+ 10250n {vdd} 10251n 0 11250n 0 11251n {vdd} 12250n {vdd} 12251n 0 14250n 0 14251n {vdd} 15250n {vdd} 15251n 0
-+ 16250n 0 16251n {vdd} 17250n {vdd} 17251n 0)
+Vdata data_source 0 PWL(0 0 1500n 0 1501n {vdd} 2500n {vdd} 2501n 0 3500n 0 3501n {vdd} 4500n {vdd}
++ 4501n 0 5500n 0 5501n {vdd} 6500n {vdd} 6501n 0 7500n 0 7501n {vdd} 8500n {vdd} 8501n 0
++ 9500n 0 9501n {vdd} 10500n {vdd} 10501n 0 11500n 0 11501n {vdd} 12500n {vdd} 12501n 0
++ 14500n 0 14501n {vdd} 15500n {vdd} 15501n 0 16500n 0 16501n {vdd} 17500n {vdd} 17501n 0)
 Rdata data_source latch_out 1k
 Xbuffer data latch_out vdd vss sg13g2_buf_1
 
@@ -49,10 +57,10 @@ Xinv_dout tst_dout_b tst_dout vdd vss sg13g2_inv_1
 .control
 set num_threads=1
 save v(vdd) v(clk) v(tst_clk) v(data) v(tst_dout)
-tran 1n 21u 0 5n
+tran 1n 32.5u 0 5n
 
-* reference: data at the documented counted edges (fifth to 36th clk edge
-* after the first one that sees the last tester rise)
+* reference: data at the documented counted clk rises (fifth to 36th after the
+* first one that sees the last command rise)
 let half = 0.5*mean(v(vdd))
 meas tran tester_last_rise when v(tst_clk)=$&half rise=4
 meas tran first_seen_edge when v(clk)=$&half rise=1 from=$&tester_last_rise
@@ -66,9 +74,20 @@ repeat 32
 end
 echo "window_ones = $&window_ones"
 
-meas tran readout_start when v(tst_dout)=$&half rise=1
-let readout_clocks = (readout_start - first_seen_edge)/250n
-echo "readout_clocks = $&readout_clocks"
+meas tran ready_time when v(tst_dout)=$&half rise=1
+let ready_clocks = (ready_time - first_seen_edge)/250n
+echo "ready_clocks = $&ready_clocks"
+
+* read-out rises, the fifth to fifteenth of tst_clk
+let tst_dout_rises = vector(11)
+let rise_index = 0
+while rise_index lt 11
+  let rise_number = rise_index + 5
+  let rise_time = -1
+  meas tran rise_time when v(tst_clk)=$&half rise=$&rise_number
+  let tst_dout_rises[rise_index] = rise_time
+  let rise_index = rise_index + 1
+end
 .endc
 .include $ROOT/rtl/tst_dout_read.spice
 .end

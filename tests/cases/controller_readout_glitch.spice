@@ -1,12 +1,15 @@
-tst_dout reader: a 40 ns glitch ahead of the start bit
-* expect: Error: tst_dout start bit is shorter than a clk period
+tst_dout reader: a 40 ns glitch over the sample point of bit 4
+* expect: Error: tst_dout changes within 100 ns before a tst_clk rise
 * absent: count_ones
 Vdd vdd 0 1.2
-Vdout tst_dout 0 PWL(0 0 2000n 0 2001n 1.2 2040n 1.2 2041n 0 3000n 0 3001n 1.2 3250n 1.2 3251n 0 3500n 0 3501n 1.2 3750n 1.2 3751n 0 4000n 0 4001n 1.2 4500n 1.2 4501n 0 4750n 0 4751n 1.2 5000n 1.2 5001n 0 5250n 0 5251n 1.2 5500n 1.2 5501n 0)
+Vdout tst_dout 0 PWL(0n 0 2000n 0 2001n 1.2 3650n 1.2 3651n 0 4900n 0 4901n 1.2 6150n 1.2 6151n 0
++ 7400n 0 7401n 1.2 9180n 1.2 9181n 0 9220n 0 9221n 1.2 9900n 1.2 9901n 0 11150n 0 11151n 1.2
++ 12400n 1.2 12401n 0 13650n 0 13651n 1.2 16150n 1.2 16151n 0)
 Rdout tst_dout 0 100k
 .control
 set num_threads=1
-tran 1n 8u 0 5n
+tran 1n 18u 0 5n
+compose tst_dout_rises values 3000n 4250n 5500n 6750n 8000n 9250n 10500n 11750n 13000n 14250n 15500n
 .endc
 .include $ROOT/rtl/tst_dout_read.spice
 .end
