@@ -17,7 +17,10 @@ include mk/*.mk
 unit: $(UNIT_TESTS)
 
 sim: cosim
-	$(SIGNOFF) sim $(CONFIG) burst --corner $(CORNER) --at pin_dbm=$(PIN)
+	$(SIGNOFF) sim $(CONFIG) burst --corner $(CORNER) --at pin_dbm=$(PIN) --at ripple_vpp=0 --out build/sim
+	@for run in build/sim/spec/burst/*/; do \
+	  echo "$$run"; python3 scripts/burst_decide.py $$run || exit 1; \
+	done
 
 corners: cosim
 	for bench in gain gain_temp supply_rejection burst; do \

@@ -14,9 +14,10 @@ MOSWUR burst through the whole receiver
 .csparam readout_period={readout_period}
 
 * Gear damps the carrier at this step count and lost 15% of the detector step against
-* reltol=1e-4. Trapezoidal at 1e-3 came within 2% in a third of the steps, and xmu=0.4
-* keeps it from stalling at clock edges.
-.option method=trap reltol=1e-3 xmu=0.4
+* reltol=1e-4. Trapezoidal at 1e-3 came within 2% in a third of the steps. Its damped
+* form (xmu below 0.5) halved the step, so it is not used. Without rshunt it stalled
+* at a clock edge.
+.option method=trap reltol=1e-3 rshunt=1e12
 
 * supply with core switching ripple
 * The control section moves the ripple phase; the average supply is vdd.
@@ -25,7 +26,8 @@ vripple vdd vdd_dc pulse(0 {ripple_vpp} 0 1n 1n 24n 50n)
 
 * bench-side drivers on a quiet supply
 vbench vbench 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+vclk clk_gen 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+Rclk clk_gen clk_src 50
 Xclk clk clk_src vbench 0 sg13g2_buf_2
 
 * burst: preamble 10101010, then 0xA5, MSB first

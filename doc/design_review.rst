@@ -45,8 +45,8 @@ The plan was reviewed before design by reviewers who saw only the specification 
    * - DR-7
      - An aborted tester command leaves the port out of frame until reset, and a tester clock idling high at reset release gives a false edge.
      - medium
-     - Commands time out after 32 clk, and the edge detector starts from the synchronised level.
-     - Icarus cases in ``rtl/tb_test_controller.sv`` (``make controller-tests``).
+     - A command whose next bit does not come within 64 clk is dropped (DR-20), and the edge detector starts from the synchronised level after reset release.
+     - Icarus cases in ``rtl/tb_test_controller.sv`` (``make controller-tests``, passing).
    * - DR-8
      - Comparing the model in the limiting second stage hides model gain errors from -2.7 to +6 dB.
      - medium
@@ -55,8 +55,8 @@ The plan was reviewed before design by reviewers who saw only the specification 
    * - DR-9
      - A count shifted out on a slow tester clock makes the burst deck about 27 us long, and seven burst runs exceed the CI time.
      - medium
-     - The count leaves on tst_dout at one bit per clk, and the carrier's step is set by the simulator's error control, not a fixed maximum step.
-     - The tt ``burst`` run prints ngspice's CPU time and iteration counts.
+     - Superseded by DR-15: the count now leaves at the tester's pace, because one bit per clk cannot be read on the tester port. The read-out is carrier-free, so the deck grows to 33.4 us at small cost, and the carrier's step is left to the simulator's error control.
+     - The tt ``burst`` run prints ngspice's CPU time and step counts (``rusage``). The README records them with the CI wall time.
    * - DR-10
      - Arithmetic slips in the plan's step count, rejection table and first-zero margin.
      - low
@@ -77,5 +77,67 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - low
      - The rhigh share is sized by simulation for flat gain at the nine combinations, and the chosen mix is recorded in ``spice/tcbias.spice``.
      - The same nine-combination sweep as DR-11.
+   * - DR-14
+     - At 20 MHz the latch always samples one ripple phase, so the ripple residue acts as a fixed offset. A bench with one phase can see a residue that helps the weak first 0, while half a period later the same residue flips it.
+     - medium
+     - The burst deck first runs eight short carrier-free transients with the ripple phase stepped by 6.25 ns, and finds the phases of the largest positive and negative residue at the latch input. It then runs the burst at both and reports the larger bit-error count.
+     - ``burst`` at -42 dBm with 100 mV of ripple, at tt and ss_cold (``receive_ripple``). At tt the residue spans +9.2 mV to -8.8 mV (schematic).
+   * - DR-15
+     - The count left tst_dout at one bit per clk (4 Mb/s), but a tester on the three-wire port runs its clock under 1 MHz and does not see clk, so it cannot sample the count.
+     - high
+     - After the window closes, tst_dout shows a ready 1. Each tester clock rise with tst_din at 0 then advances it through the nine count bits MSB first and a stop bit of 1, and the next rise returns it to 0.
+     - Icarus read-out cases in ``make controller-tests``. The burst deck reads the count at 800 kHz through the controller in d_cosim (``tester_count_burst``).
+   * - DR-16
+     - At a tester clock near 1 MHz, a read-out step can take 1 us after the tester's rise, so a tester sampling just before its next rise reads each bit one place late.
+     - high
+     - tst_dout is registered once after the edge detector, so it changes at most 4 clk (1 us) after the pin edge. The tester reads at 800 kHz or slower and samples in the last 100 ns before its next rise.
+     - Icarus latency case with the first synchroniser flop resolving late (worst 999 ns), and the 800 kHz read-out in ``bench/blocks/cosim.spice`` (652 ns in d_cosim).
+   * - DR-17
+     - The opcode bit was taken from tst_din in the same clk as the tst_clk edge, so a tester that changes tst_din on its falling edge at 1 MHz could have the next bit read and enter a wrong mode.
+     - high
+     - tst_din passes one more flop than tst_clk, and the tester changes tst_din on the falling edge with tst_clk high and low for at least 500 ns.
+     - Icarus case 1, 1, 0, 1 at 1 MHz with 450 ns high time and the late first flop, ending in the 256 clk count.
+   * - DR-18
+     - A tester that keeps clocking while it polls for ready can have an edge in flight as the window closes, which advances the frame before ready has been seen.
+     - medium
+     - Edges acted on within 2 clk after the close are ignored, and the tester keeps tst_clk low from the last opcode bit until it has sampled ready.
+     - Icarus polling cases at 800 kHz and 667 kHz, with a rise 300 ns and 50 ns before the close.
+   * - DR-19
+     - If the start bit that aborts a read-out only returned the parser to idle, the next command's opcode would be taken one bit late.
+     - high
+     - A start bit outside a command aborts any count or read-out and begins the next command.
+     - Icarus case that reads nine bits only, then sends 1, 1, 0, 1 while polling, and expects the 256 clk window and ready.
+   * - DR-20
+     - At the slowest legal tester clock within a command, bits are 32 clk apart, so a 32 clk time-out drops about half of the legal commands.
+     - high
+     - The time-out restarts at each accepted bit and drops a command whose next bit is not acted on within 64 clk. Tester bits come at most 15.75 us apart, because a bit seen one clk late at 16 us would be dropped.
+     - Icarus case 1, 1, 0, 0 at an 8.002 us period, and the time-out cases at 64 and 65 clk.
+   * - DR-21
+     - A tester pulse shorter than a clk period can miss every clk rise, so the frame silently loses a bit and a count of 16 reads 8.
+     - medium
+     - The tester rule is at least 500 ns high and low. A lost or extra step shifts the stop bit, so the tester rejects the frame.
+     - Icarus cases with 500 ns pulses (reads 16), and with a short pulse and a 5 ns glitch (both rejected by the stop bit).
+   * - DR-22
+     - Synchroniser flops reset to 0 under a tester holding tst_clk and tst_din high give a false start bit at release.
+     - medium
+     - Every flop is reset, edges are ignored for 3 clk after release while the edge flop loads the pin level, and undefined opcodes act as normal.
+     - Icarus case with the lines high through reset, then 1, 1, 0, 0, checking for no unknown output and the 32 clk count. Note that a test cannot tell the 3 clk settle from a shorter one, because the tst_din flops reset to 0.
+   * - DR-23
+     - A reset or abort during the read-out leaves tst_dout at 0, which a tester reads as valid zero bits.
+     - medium
+     - A stop bit of 1 follows the count, and a frame whose stop bit is 0 is rejected.
+     - Icarus case with reset after the fifth read-out rise. ``rtl/tst_dout_read.spice`` and ``scripts/burst_decide.py`` refuse a frame whose stop bit is 0 (their own tests).
+   * - DR-24
+     - An 8-bit counter wraps 256 to 0, and an off-by-one enable gives a 33 or 257 clk window.
+     - medium
+     - Already handled: the counter has nine bits and runs exactly 32 or 256 clk.
+     - Icarus cases with the latch held at 1 and at 0 in both windows (32, 256, 0, 0).
+   * - DR-25
+     - A bench that changes a tester pin in the same step as a clk rise makes the window start depend on the simulator's scheduling.
+     - low
+     - Benches drive the tester pins 100 ns after a clk rise.
+     - An Icarus assertion on pin changes near clk rises. Ready comes 36 clk after the last opcode rise in both Icarus and d_cosim.
 
 The findings DR-11 to DR-13 come from a second review, of the change to M1's bias, by a reviewer who saw only the specification and the revised plan. Its proposal for DR-11 (source degeneration) was adopted, and the moderate-inversion bias without degeneration was dropped.
+
+DR-14 and DR-15 come from a second reading of the plan against the specification, with nothing simulated. DR-16 to DR-25 come from a review of the new read-out by a reviewer who saw only the specification and the changed plan. Its last case, an opcode that repeats the read-out, was not adopted, because a tester that loses a frame can repeat the count command.
