@@ -8,7 +8,9 @@ LNA bias above the gm zero-TC point
 
 The first cut followed the plan's reading that M1 at 0.15 to 0.2 V of overdrive sits above gm's zero-temperature-coefficient point. In this kit that point lies higher, near a gate of 0.70 to 0.80 V for M1's current density (a DC sweep of one lv NMOS from -40 to 125 C). We moved M1 to 3 um and a 0.8 V gate to bias it above that point, where a constant gm needs a rising gate voltage. There the current must roughly double over temperature, the 1.5 kohm load pulled the cascode into triode at ff, 1.32 V, 125 C, and the gain fell 2.5 dB over temperature at that corner (scratch sweep of the nine process and supply combinations).
 
-Fix: M1 is 10 um in five fingers at about 185 uA, in moderate inversion below the zero-TC point. The rhigh-dominated divider raises the mirror current about 25% over temperature, which holds gm. The boost above the replica (Vg - VMR) rises with temperature, and the absolute gate voltage falls about 50 mV because the replica's threshold falls. ``gain_temp`` prints both.
+Fix, first attempt: M1 is 10 um in five fingers at about 185 uA, in moderate inversion below the zero-TC point, and the rhigh-dominated divider raises the mirror current about 25% over temperature, which holds gm. This held the gain, but the absolute gate voltage fell about 50 mV from -40 to 125 C, because the replica's threshold falls, so only the boost above the replica rose with temperature (DR-11 in the design review).
+
+Fix, adopted: about 0.2 V of source degeneration in rppd under M1, bypassed at RF by 5 pF, and five times that under the replica, which is one of M1's 2 um fingers. The degeneration drop rises with the mirror current, so the gate now rises 9 to 31 mV over temperature at tt while the gain varies 0.23 to 0.39 dB, and M1 draws 146 uA (``gain`` and ``gain_temp`` at tt, schematic).
 
 Supply rejection of the detector
 --------------------------------
@@ -26,3 +28,23 @@ Bench parameters
 ----------------
 
 ``signoff`` refuses a deck that does not use a row's parameter literally as ``{pin_dbm}`` or ``{ripple_vpp}``. The burst deck first used them inside another ``.param`` and was refused. They now appear directly in the RF source and the ripple source.
+
+Supply rejection of the baseband bias
+-------------------------------------
+
+With the detector fixed, the worst of 30 mismatch samples still gave 17.0 dB against the 20 dB limit. The baseband's reference current is (vdd - Vgs) / R, which moves 1.7 times as fast as vdd, and both tails mirrored it. Supply ripple therefore moved both tail currents, and the load and pair mismatch turned the common-mode swing into a difference at bb1 that stage 2 amplified. Fix: the tail mirrors take their gate through 2.7 Mohm of rhigh with 5 pF to vss, a 12 kHz pole that cuts 1 MHz ripple by 40 dB. The worst sample rose to 21.7 dB (``supply_rejection --samples 30`` at tt, schematic). The remaining path is the detector's own mismatch, which a 3 mV threshold offset on the signal branch shows at 23.5 dB at ss_cold (``detector_offset``), so this margin is the first to recheck after layout.
+
+Burst run time and integration method
+-------------------------------------
+
+The burst carries 868 MHz for 8 us of the 16 us burst. At reltol 1e-4 with gear, a 4.5 us probe with 1 us of carrier took 79,000 steps, so the whole deck would take about 20 minutes. Gear at reltol 1e-3 was three times faster but damped the carrier and lost 15% of the detector step (13.1 mV against 15.6 mV). Trapezoidal integration at 1e-3 came within 2% (15.4 mV) in a third of the steps. Its damped form (xmu = 0.4) halved the step and was dropped. Plain trapezoidal at 1e-3 stopped with "timestep too small" at the same clock fall (11.125 us) with and without a larger iteration limit. Gear with a 60 ps step limit stopped at 16 us on the bench supply. Fix: trapezoidal at reltol 1e-3 with rshunt of 1e12 ohm, and a 50 ohm source resistance in front of the clock buffer. All six burst runs of the sign-off then finished, the tt run in 230 s.
+
+Supply current lost after linearize
+-----------------------------------
+
+The first burst runs printed no supply current, because ``linearize`` makes a new plot and the vector computed from the measure stayed in the old one. The current is now printed before ``linearize``.
+
+Controller test gaps
+--------------------
+
+Three gaps in the controller's testbench were found while it was extended for the tester-paced read-out. An undefined opcode decoded as a count went unseen, because the mode check looked only at sel_bias and sel_bb, which are 0 both in normal mode and while counting. The bench now also requires tst_dout to stay at 0 for 300 clk after 011, 110 and 111. A guard of one clk after the window closes also passed the first polling test, so a 667 kHz polling case now puts a rise 50 ns before the close. A failed ``.meas`` with no preset value left its name undefined in the deck reader, which then printed an unexpected error, so the reader presets every measured value.

@@ -16,27 +16,27 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - A gate bias that is a fixed fraction of vdd loses about 120 mV of overdrive at ss, 1.08 V, -40 C with the res wcs ratio, and one slope cannot flatten gain at both supply ends.
      - high
      - The two-material divider runs from vdd to a diode-connected replica of M1 (``tcbias``), so Vg tracks M1's threshold.
-     - ``gain`` prints the gate voltage and M1's current. ``gain_temp`` runs the nine process and supply combinations. Run at tt (all three supplies) through ``signoff sim``, and at the nine combinations by a scratch script on the schematic.
+     - ``gain`` and ``gain_temp`` at the three corners, and ``gain_temp`` at each corner and supply through ``signoff run``: gain 22.8 to 25.4 dB and variation 0.21 to 0.71 dB over the nine process and supply combinations (schematic).
    * - DR-2
      - A detector biased by a gate voltage in weak inversion moves its current by two orders of magnitude between ss_cold and ff_hot.
      - high
      - The detector pair sits on a tail current (vdd - Vgs) / Rref with Rref in rppd like RD.
-     - Operating points at tt, ss_cold, ff_hot, ff 1.08 V 125 C and ss 1.32 V -40 C printed by a scratch run (tail 0.29 to 0.48 V, outputs 0.70 to 0.89 V). The ``receive`` row at ss_cold and ff_hot is not yet run.
+     - ``detector`` block bench (``bench/blocks/detector.spice``) prints the detector current, drain voltage and step for a 20 mV carrier: 47 uA, 0.80 V, 4.8 mV at tt; 34 uA, 0.77 V, 7.1 mV at ss_cold; 63 uA, 0.83 V, 2.9 mV at ff_hot; 50 uA, 0.70 V, 2.9 mV at ff, 1.08 V, 125 C (schematic). The ``receive`` row passes at all three corners.
    * - DR-3
      - Supply ripple reaching both detector gates is turned differential by gm mismatch and amplified by about 50 dB to the latch, giving 12 to 18 dB of rejection.
      - high
      - Shared tail bypassed at RF, Rb in rppd, and a detector whose gates, sources, loads and filter capacitors all return to vdd at 1 MHz (see the design notes).
-     - ``supply_rejection`` at tt and its 30 mismatch samples (both met on the schematic). The known-answer run with a 3 mV offset on one detector device is not yet written.
+     - ``supply_rejection`` at the three corners (34.0 to 40.2 dB) and in 30 mismatch samples at tt (worst 21.7 dB), all met on the schematic. ``detector_offset`` puts a 3 mV threshold offset on one signal-side device, then on both: 35.3 and 31.7 dB at tt, 28.9 and 23.5 dB at ss_cold, 35.2 and 35.8 dB at ff_hot. The same run prints the ripple at the detector gates (common mode -0.1 dB, difference -81 dB at tt) and outputs (common mode -1.1 dB, difference -63 dB).
    * - DR-4
      - A series inductor from the port to the gate holds the gate near 0 V, so M1 is off.
      - high
      - A 5 pF cap_cmim DC block between rf_in and the gate, with Riso feeding the gate side.
-     - ``gain`` prints ``gate_offset_mv`` (gate against vbias_f) and ``s11_db``, both at tt.
+     - ``gain`` prints ``gate_offset_mv`` (below 1 uV) and ``s11_db`` (-26.9 dB at tt), and ``lna_loading`` gives -28.3 and -23.7 dB at ss_cold and ff_hot (schematic).
    * - DR-5
      - The detector coupling loads lna_out by about 3 dB more than the Cc to Cg division alone.
      - medium
      - Budgeted as a parallel resistance, with the coupling corner near 20 MHz.
-     - ``gain`` prints the gain at lna_out beside the gain at the detector gate (0.7 dB apart at tt).
+     - ``lna_loading`` runs the LNA with and without the detector network: the network costs 0.72 dB at tt, 0.77 dB at ss_cold and 0.68 dB at ff_hot (schematic).
    * - DR-6
      - A ramp ahead of the 30 kHz coupling reaches the latch as a constant, so the offset bench cannot flip large offsets.
      - medium
