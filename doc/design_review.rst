@@ -26,7 +26,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - Supply ripple reaching both detector gates is turned differential by gm mismatch and amplified by about 50 dB to the latch, giving 12 to 18 dB of rejection.
      - high
      - Shared tail bypassed at RF, Rb in rppd, and a detector whose gates, sources, loads and filter capacitors all return to vdd at 1 MHz (see the design notes).
-     - ``supply_rejection`` at the three corners (34.0 to 40.2 dB) and in 30 mismatch samples at tt (worst 21.7 dB), all met on the schematic. ``detector_offset`` puts a 3 mV threshold offset on one signal-side device, then on both: 35.3 and 31.7 dB at tt, 28.9 and 23.5 dB at ss_cold, 35.2 and 35.8 dB at ff_hot. The same run prints the ripple at the detector gates (common mode -0.1 dB, difference -81 dB at tt) and outputs (common mode -1.1 dB, difference -63 dB).
+     - ``supply_rejection`` at the three corners (34.0 to 40.1 dB) and in 30 mismatch samples at tt (worst 25.5 dB), all met on the schematic. ``detector_offset`` puts a 3 mV threshold offset on one signal-side device, then on both: 37.1 and 34.9 dB at tt, 30.8 and 25.7 dB at ss_cold, 35.6 and 37.5 dB at ff_hot. The same run prints the ripple at the detector gates (common mode -0.1 dB, difference -81 dB at tt) and outputs (common mode -0.9 dB, difference -64 dB).
    * - DR-4
      - A series inductor from the port to the gate holds the gate near 0 V, so M1 is off.
      - high

@@ -17,8 +17,7 @@ XMR2 det_p gate_r tail vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.1p ad=1.1p ps=8.6u
 * 12.5 uA in 8 um puts each side near weak inversion (gm/Id about 20)
 
 * shared tail
-XMT tail ntref_f vss vss sg13_lv_nmos w=20u l=3u ng=4 as=4.1p ad=3.4p ps=27u pd=22u
-* long, so its output conductance turns little of the tail's supply ripple into current
+XMT tail ntref_f vss vss sg13_lv_nmos w=40u l=6u ng=8 as=7.5p ad=6.8p ps=51u pd=44u    $ 6 um long, so the tail's supply ripple moves little current
 XCs tail vdd cap_cmim w=26u l=26u
 * 1 pF holds the tail at RF. It returns to vdd, so that at 1 MHz gates, sources and loads all move with the supply
 
@@ -32,11 +31,10 @@ XCfn det_n vdd cap_cmim w=26u l=26u
 
 * tail reference, (vdd - Vgs) / Rref
 XRref vdd ntref vss rppd w=0.5u l=108u b=0
-XMTr ntref ntref vss vss sg13_lv_nmos w=10u l=3u ng=2 as=2.7p ad=2.7p ps=16u pd=16u
+XMTr ntref ntref vss vss sg13_lv_nmos w=20u l=6u ng=4 as=4.1p ad=3.4p ps=27u pd=22u
 * half the tail, at 12.5 uA
-XRtf ntref ntref_f vss rhigh w=0.5u l=200u b=0
-XCtf ntref_f vss cap_cmim w=50u l=50u
-* about 540 kohm and 3.7 pF keep Rref's supply ripple out of the tail current
+XRtf ntref ntref_f vss rhigh w=0.5u l=1000u b=0     $ 2.7 M, with Ctf a 12 kHz pole so supply ripple leaves the tail current
+XCtf ntref_f vss cap_cmim w=58u l=58u     $ 5 pF
 
 * gate bias, one pair's Vgs above a resistor drop that gives the tail its headroom
 XR2 vdd nvdet vss rhigh w=0.5u l=80u b=0
