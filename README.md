@@ -37,7 +37,7 @@ Figures are from the schematic with junction areas and estimated wire loads. Non
 | gain variation, -40 to 125 C, worst supply | 1.5 dB | 0.39 dB | 0.32 dB | 0.71 dB | `gain_temp`, schematic |
 | supply rejection at 1 MHz | 20 dB | 39.4 dB | 40.2 dB | 34.0 dB | `supply_rejection`, schematic |
 | supply rejection, worst of 30 mismatch samples | 20 dB | 25.5 dB | | | `supply_rejection`, schematic |
-| latch offset, 3 sigma of 40 samples | 40 mV | see `signoff/pending` | | | `latch_offset`, schematic |
+| latch offset, 3 sigma of 40 samples | 40 mV | 21.4 mV | | | `latch_offset`, schematic |
 | LNA output loading by the detector | | 0.72 dB | 0.77 dB | 0.68 dB | `lna_loading`, schematic |
 | return loss at the port | | -26.9 dB | -28.3 dB | -23.7 dB | `gain`, schematic |
 | detector current, step for a 20 mV carrier | | 47 uA, 4.8 mV | 34 uA, 7.1 mV | 63 uA, 2.9 mV | `detector`, schematic |
