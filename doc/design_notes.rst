@@ -51,6 +51,11 @@ Latch offset bench stopped at the clock edge
 
 The first mismatch run of ``latch_offset`` ended in "timestep too small" in 17 of 40 samples, always at a clock edge and first at a node inside the clock buffer. A 1 ns pulse edge let one time step span the whole switching of the buffer, Newton overshot through it into the StrongARM until its nodes were NaN, and each shorter retry started from that NaN. Fix: the bench draws each 1 ns clock edge in ten PWL segments, so every segment end is a breakpoint and no step spans the switching, and the known offsets now sit at the latch pins behind the real coupling network (2 pF cmim, 2.65 Mohm rhigh, 20.6 kohm rppd source). All 40 samples then finished, and the 3-sigma offset is 21.4 mV against the 40 mV limit (``signoff sim signoff/moswur.toml latch_offset --corner tt --samples 40``, schematic).
 
+Planted read-out fault gave no value
+------------------------------------
+
+The first planted read-out fault (the read-out stepping on every clk) was not caught: the tester bench found no ready, the frame reader printed its reason as an ``Error:`` line, and a run that prints an error gives no value, so no row went from pass to fail (``signoff run signoff/moswur.toml --only faults``). Fix: the frame reader keeps its first reason and prints it once at the end, after ``Error:`` by default or after ``frame:`` where the deck prints the frame's state as the figure ``frame_ok``. The tester bench does so, and its row ``tester_frame_500khz`` then reads 0 under the fault (``signoff sim`` in a patched copy).
+
 Controller test gaps
 --------------------
 

@@ -81,12 +81,12 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - At 20 MHz the latch always samples one ripple phase, so the ripple residue acts as a fixed offset. A bench with one phase can see a residue that helps the weak first 0, while half a period later the same residue flips it.
      - medium
      - The burst deck first runs eight short carrier-free transients with the ripple phase stepped by 6.25 ns, and finds the phases of the largest positive and negative residue at the latch input. It then runs the burst at both and reports the larger bit-error count.
-     - ``burst`` at -42 dBm with 100 mV of ripple, at tt and ss_cold (``receive_ripple``). At tt the residue spans +9.2 mV to -8.8 mV (schematic).
+     - ``burst`` at -42 dBm with 100 mV of ripple, at tt and ss_cold (``receive_ripple``), and each phase's bit errors as the project's own rows ``ripple_phase_plus`` and ``ripple_phase_minus`` in signoff/moswur.toml; the decider's choice of the worse phase has known-answer tests in both orders (``tests/test_burst_decide.py``). At tt the residue spans +9.2 mV to -8.8 mV (schematic).
    * - DR-15
      - The count left tst_dout at one bit per clk (4 Mb/s), but a tester on the three-wire port runs its clock under 1 MHz and does not see clk, so it cannot sample the count.
      - high
      - After the window closes, tst_dout shows a ready 1. Each tester clock rise with tst_din at 0 then advances it through the nine count bits MSB first and a stop bit of 1, and the next rise returns it to 0.
-     - Icarus read-out cases in ``make controller-tests``. The burst deck reads the count at 800 kHz through the controller in d_cosim (``tester_count_burst``).
+     - Icarus read-out cases in ``make controller-tests``. The burst deck reads the count at 800 kHz through the controller in d_cosim (``tester_count_burst``). The project's own rows run ``bench/tester_readout.spice``, a tester polling tst_dout on one free-running tst_clk, and read 16 ones at 71 kHz, 500 kHz and 909 kHz with a whole frame at 500 kHz (tt, schematic of the kit cells, RTL in Verilator). The planted fault ``tests/faults/readout_per_clk.patch`` steps the read-out on every clk, as before the fix; the 500 kHz tester then reads no frame, and ``tester_frame_500khz`` fails (run by hand in a patched copy, and by the faults check of ``signoff run``).
    * - DR-16
      - At a tester clock near 1 MHz, a read-out step can take 1 us after the tester's rise, so a tester sampling just before its next rise reads each bit one place late.
      - high

@@ -35,11 +35,12 @@ controller-lint:
 RTL_CASE_CHECK = awk -v tolerance=$(1) ' \
   FNR == NR { \
     if ($$0 ~ /^\* expect: [a-z_0-9]+ = /) want[$$3] = $$5; \
-    else if ($$0 ~ /^\* expect: Error: /) { sub(/^\* expect: /, ""); error[$$0] = 1 } \
+    else if ($$0 ~ /^\* expect: (Error|frame): /) { sub(/^\* expect: /, ""); error[$$0] = 1 } \
     else if ($$0 ~ /^\* absent: /) absent[$$3] = 1; \
     next } \
   /^[a-z_0-9]+ = / { got[$$1] = $$3 } \
   /^Error: / && !/^Error: measure/ { seen[$$0] = 1 } \
+  /^frame: / { seen[$$0] = 1 } \
   END { \
     bad = 0; checks = 0; \
     for (name in want) { checks++; \

@@ -1,4 +1,7 @@
 * tst_dout read-out frame, sampled 50 ns before each tester rise in tst_dout_rises
+* A broken frame leaves tst_dout_ok at 0 and count_ones unprinted, and its first reason
+* is printed after "Error:", or after "frame:" where the deck sets tst_dout_as_figure
+* because it prints tst_dout_ok as a figure.
 .control
 let tst_dout_half = 0.5*mean(v(vdd))
 let tst_dout_lead = 50n
@@ -8,7 +11,9 @@ let tst_dout_ok = 1
 
 * eleven rises: ready, bits 8 to 0, stop bit, then idle one tester period later
 if length(tst_dout_rises) ne 11
-  echo "Error: tst_dout_rises must hold the 11 read-out rises"
+  if tst_dout_ok
+    set tst_dout_why = "tst_dout_rises must hold the 11 read-out rises"
+  end
   let tst_dout_ok = 0
 end
 
@@ -21,7 +26,9 @@ if tst_dout_ok
   end
   let tst_dout_at[11] = 2*tst_dout_rises[10] - tst_dout_rises[9]
   if tst_dout_at[11] gt tst_dout_end
-    echo "Error: the run ends inside the tst_dout frame"
+    if tst_dout_ok
+      set tst_dout_why = "the run ends inside the tst_dout frame"
+    end
     let tst_dout_ok = 0
   end
 end
@@ -41,12 +48,16 @@ while tst_dout_index lt 12
     meas tran tst_dout_high max v(tst_dout) from=$&tst_dout_open to=$&tst_dout_rise
     meas tran tst_dout_low min v(tst_dout) from=$&tst_dout_open to=$&tst_dout_rise
     if tst_dout_level lt 0
-      echo "Error: the run ends inside the tst_dout frame"
+      if tst_dout_ok
+        set tst_dout_why = "the run ends inside the tst_dout frame"
+      end
       let tst_dout_ok = 0
     end
     if tst_dout_high gt tst_dout_half
       if tst_dout_low lt tst_dout_half
-        echo "Error: tst_dout changes within 100 ns before a tst_clk rise"
+        if tst_dout_ok
+          set tst_dout_why = "tst_dout changes within 100 ns before a tst_clk rise"
+        end
         let tst_dout_ok = 0
       end
     end
@@ -58,19 +69,25 @@ end
 * frame checks
 if tst_dout_ok
   if tst_dout_bits[0] eq 0
-    echo "Error: tst_dout shows no ready before the first read-out rise"
+    if tst_dout_ok
+      set tst_dout_why = "tst_dout shows no ready before the first read-out rise"
+    end
     let tst_dout_ok = 0
   end
 end
 if tst_dout_ok
   if tst_dout_bits[10] eq 0
-    echo "Error: tst_dout stop bit is 0"
+    if tst_dout_ok
+      set tst_dout_why = "tst_dout stop bit is 0"
+    end
     let tst_dout_ok = 0
   end
 end
 if tst_dout_ok
   if tst_dout_bits[11] eq 1
-    echo "Error: tst_dout stays high after the stop bit"
+    if tst_dout_ok
+      set tst_dout_why = "tst_dout stays high after the stop bit"
+    end
     let tst_dout_ok = 0
   end
 end
@@ -84,12 +101,20 @@ while tst_dout_index lt 10
 end
 if tst_dout_ok
   if tst_dout_count gt 256
-    echo "Error: tst_dout count is above 256"
+    if tst_dout_ok
+      set tst_dout_why = "tst_dout count is above 256"
+    end
     let tst_dout_ok = 0
   end
 end
 
 if tst_dout_ok
   echo "count_ones = $&tst_dout_count"
+else
+  if $?tst_dout_as_figure
+    echo "frame: $tst_dout_why"
+  else
+    echo "Error: $tst_dout_why"
+  end
 end
 .endc

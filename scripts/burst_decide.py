@@ -129,17 +129,25 @@ def main(folder):
     # A ripple run repeats the burst at a second ripple phase.
     if os.path.exists(os.path.join(folder, "burst_wave_phase.txt")):
         waves.append("burst_wave_phase.txt")
+    # The first burst runs at the ripple phase of the largest positive residue, the second
+    # at the largest negative one.
+    phase_names = {"burst_wave.txt": "bit_errors_phase_plus", "burst_wave_phase.txt": "bit_errors_phase_minus"}
     worst = 0
+    per_phase = {}
     for name in waves:
         time, data, dout, clock = read_wave(os.path.join(folder, name))
         decided = decide(timing, bits, time, data, clock)
         errors = sum(sent != got for sent, got in zip(bits, decided))
         worst = max(worst, errors)
+        per_phase[phase_names[name]] = errors
         print(f"{name}: bit  sent  decided")
         for index, (sent, got) in enumerate(zip(bits, decided)):
             print(f"{index:3d}  {sent:4d}  {got:7d}{'  error' if sent != got else ''}")
         if name == "burst_wave.txt":
             count = read_count(timing, time, dout)
+    if len(waves) == 2:
+        for name, errors in per_phase.items():
+            print(f"{name} = {errors}")
     print(f"bit_errors = {worst}")
     print(f"count_ones = {count}")
 

@@ -107,6 +107,35 @@ class KnownAnswers(unittest.TestCase):
         decided = burst_decide.decide(timing, [int(bit) for bit in BITS], time, data, clock)
         self.assertGreater(sum(int(sent) != got for sent, got in zip(BITS, decided)), 3)
 
+    def write_second_phase(self, decision):
+        other = tempfile.mkdtemp()
+        write_run(other, decision, tstop=18.5e-6)
+        os.replace(os.path.join(other, "burst_wave.txt"), os.path.join(self.folder, "burst_wave_phase.txt"))
+
+    def test_worst_phase_second(self):
+        write_run(self.folder, sent_bit, count_frame=16)
+        self.write_second_phase(lambda time: 1 - sent_bit(time) if time < TSTART + 3 * TBIT else sent_bit(time))
+        code, figures = run_script(self.folder)
+        self.assertEqual(code, 0)
+        self.assertEqual(figures, {"bit_errors_phase_plus": 0, "bit_errors_phase_minus": 3,
+                                   "bit_errors": 3, "count_ones": 16})
+
+    def test_worst_phase_first(self):
+        write_run(self.folder, lambda time: 1 - sent_bit(time) if time < TSTART + 2 * TBIT else sent_bit(time),
+                  count_frame=16)
+        self.write_second_phase(lambda time: 1 - sent_bit(time) if time < TSTART + TBIT else sent_bit(time))
+        code, figures = run_script(self.folder)
+        self.assertEqual(code, 0)
+        self.assertEqual(figures, {"bit_errors_phase_plus": 2, "bit_errors_phase_minus": 1,
+                                   "bit_errors": 2, "count_ones": 16})
+
+    def test_garbled_second_phase_fails(self):
+        write_run(self.folder, sent_bit, count_frame=16)
+        self.write_second_phase(sent_bit)
+        with open(os.path.join(self.folder, "burst_wave_phase.txt"), "a") as handle:
+            handle.write("1.9e-05 0.0 1.9e-05\n")
+        self.assertNotEqual(run_script(self.folder)[0], 0)
+
     def test_missing_wave_fails(self):
         write_run(self.folder, sent_bit, count_frame=1)
         os.remove(os.path.join(self.folder, "burst_wave.txt"))

@@ -33,6 +33,7 @@ Figures are from the schematic with junction areas and estimated wire loads. Non
 | burst bit errors at -51 dBm (stretch) | 0 | 0 | | | `burst`, schematic |
 | supply current at -45 dBm | 500 uA | 284 uA | 175 uA | 455 uA | `burst`, schematic |
 | ones counted over 0xA5 | 12 to 20 | 16 | | | `burst`, schematic |
+| ones read by a tester polling at 71 kHz, 500 kHz, 909 kHz (own rows) | 16 | 16, 16, 16 | 16, 16, 16 | 16, 16, 16 | `tester_readout`, schematic |
 | gain, port to detector gate | 18 dB | 24.6 dB | 22.8 dB | 25.4 dB | `gain`, schematic |
 | gain variation, -40 to 125 C, worst supply | 1.5 dB | 0.39 dB | 0.32 dB | 0.71 dB | `gain_temp`, schematic |
 | supply rejection at 1 MHz | 20 dB | 39.4 dB | 40.2 dB | 34.0 dB | `supply_rejection`, schematic |
