@@ -26,7 +26,12 @@ vripple vdd vdd_dc pulse(0 {ripple_vpp} 0 1n 1n 24n 50n)
 
 * bench-side drivers on a quiet supply
 vbench vbench 0 {vdd}
-vclk clk_gen 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+* 4 MHz clock with 1 ns edges drawn in ten segments: every segment end is a breakpoint, so
+* no time step spans the switching of the clock buffer and the latch (design notes, latch
+* offset bench and burst clock fall).
+vclk clk_gen 0 pwl(0n 0 0.1n {0.1*vdd} 0.2n {0.2*vdd} 0.3n {0.3*vdd} 0.4n {0.4*vdd} 0.5n {0.5*vdd} 0.6n {0.6*vdd} 0.7n {0.7*vdd} 0.8n {0.8*vdd} 0.9n {0.9*vdd} 1.0n {1.0*vdd}
++ 125n {vdd} 125.1n {0.9*vdd} 125.2n {0.8*vdd} 125.3n {0.7*vdd} 125.4n {0.6*vdd} 125.5n {0.5*vdd} 125.6n {0.4*vdd} 125.7n {0.3*vdd} 125.8n {0.2*vdd} 125.9n {0.1*vdd} 126.0n {0.0*vdd}
++ 250n 0) r=0
 Rclk clk_gen clk_src 50
 Xclk clk clk_src vbench 0 sg13g2_buf_2
 

@@ -41,6 +41,8 @@ Burst run time and integration method
 
 The burst carries 868 MHz for 8 us of the 16 us burst. At reltol 1e-4 with gear, a 4.5 us probe with 1 us of carrier took 79,000 steps, so the whole deck would take about 20 minutes. Gear at reltol 1e-3 was three times faster but damped the carrier and lost 15% of the detector step (13.1 mV against 15.6 mV). Trapezoidal integration at 1e-3 came within 2% (15.4 mV) in a third of the steps. Its damped form (xmu = 0.4) halved the step and was dropped. Plain trapezoidal at 1e-3 stopped with "timestep too small" at the same clock fall (11.125 us) with and without a larger iteration limit. Gear with a 60 ps step limit stopped at 16 us on the bench supply. Fix: trapezoidal at reltol 1e-3 with rshunt of 1e12 ohm, and a 50 ohm source resistance in front of the clock buffer. All six burst runs of the sign-off then finished, the tt run in 230 s.
 
+After the detector's tail was changed, the tt burst of the first CI run on a clean clone stopped again with "timestep too small" at the clock fall at 11.125 us, where the carrier is off and the step is long (``.ci/run``, 142 s of analysis before the stop). The cause is the one found in the latch offset bench: one step spanned the switching of the clock buffer and the latch. Fix: the burst deck draws each 1 ns clock edge in ten PWL segments, so every segment end is a breakpoint. All nine burst runs of ``signoff sim signoff/moswur.toml burst`` at tt, ss_cold and ff_hot then finished with no bit error, the tt -45 dBm run in 304 s of analysis with the nine runs sharing eight cores (163,000 accepted and 37,600 rejected points, against 155,000 and 39,500 with the pulse clock).
+
 Supply current lost after linearize
 -----------------------------------
 

@@ -43,7 +43,7 @@ Figures are from the schematic with junction areas and estimated wire loads. Non
 | return loss at the port | | -26.9 dB | -28.3 dB | -23.7 dB | `gain`, schematic |
 | detector current, step for a 20 mV carrier | | 47 uA, 4.8 mV | 34 uA, 7.1 mV | 63 uA, 2.9 mV | `detector`, schematic |
 
-At the range crossings, slow transistors with fast resistors and capacitors (ss, 1.08 V, -40 C) and the reverse (ff, 1.32 V, 125 C), and at ff, 1.08 V, 125 C, the -45 dBm burst decides every bit and counts 16 ones, at 230, 349 and 295 uA (`signoff sim` of `burst` with these corners in a scratch configuration, schematic). Every block bench of `bench/blocks.toml` also runs at both crossings: the detector gives a 6.1 mV and 3.3 mV step for a 20 mV carrier, the baseband 27.4 and 25.7 dB, the latch decides in 1.4 and 0.7 ns, the detector with a 3 mV offset on one signal device rejects the supply by 30.3 and 33.4 dB (26.1 and 34.6 dB with it on both signal-branch devices), and the detector loads the LNA by 0.66 and 0.81 dB (schematic).
+At the range crossings, slow transistors with fast resistors and capacitors (ss, 1.08 V, -40 C) and the reverse (ff, 1.32 V, 125 C), and at ff, 1.08 V, 125 C, the -45 dBm burst decides every bit and counts 16 ones, at 230, 349 and 295 uA (`signoff sim` of `burst` with these corners in a scratch configuration, schematic, run with the clock still drawn as a pulse before its edges were drawn in segments). Every block bench of `bench/blocks.toml` also runs at both crossings: the detector gives a 6.1 mV and 3.3 mV step for a 20 mV carrier, the baseband 27.4 and 25.7 dB, the latch decides in 1.4 and 0.7 ns, the detector with a 3 mV offset on one signal device rejects the supply by 30.3 and 33.4 dB (26.1 and 34.6 dB with it on both signal-branch devices), and the detector loads the LNA by 0.66 and 0.81 dB (schematic).
 
 The ripple case runs the burst at the two ripple phases that give the largest positive and negative residue at the latch input (about +9 and -9 mV at tt and ss_cold). At ff, 1.08 V, 125 C the detector draws 50 uA and gives a 2.9 mV step for a 20 mV carrier.
 
