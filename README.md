@@ -36,7 +36,7 @@ Figures are from the schematic with junction areas and estimated wire loads. Non
 | ones read by a tester polling at 71 kHz, 500 kHz, 909 kHz (own rows) | 16 | 16, 16, 16 | 16, 16, 16 | 16, 16, 16 | `tester_readout`, schematic |
 | gain, port to detector gate | 18 dB | 24.6 dB | 22.8 dB | 25.4 dB | `gain`, schematic |
 | gain variation, -40 to 125 C, worst supply | 1.5 dB | 0.39 dB | 0.32 dB | 0.71 dB | `gain_temp`, schematic |
-| supply rejection at 1 MHz | 20 dB | 39.4 dB | 40.2 dB | 34.0 dB | `supply_rejection`, schematic |
+| supply rejection at 1 MHz | 20 dB | 39.3 dB | 40.1 dB | 34.0 dB | `supply_rejection`, schematic |
 | supply rejection, worst of 30 mismatch samples | 20 dB | 25.5 dB | | | `supply_rejection`, schematic |
 | latch offset, 3 sigma of 40 samples | 40 mV | 21.4 mV | | | `latch_offset`, schematic |
 | LNA output loading by the detector | | 0.72 dB | 0.77 dB | 0.68 dB | `lna_loading`, schematic |
@@ -47,7 +47,7 @@ At the range crossings, slow transistors with fast resistors and capacitors (ss,
 
 The ripple case runs the burst at the two ripple phases that give the largest positive and negative residue at the latch input (about +9 and -9 mV at tt and ss_cold). At ff, 1.08 V, 125 C the detector draws 50 uA and gives a 2.9 mV step for a 20 mV carrier.
 
-The tt burst run took 230 s of ngspice analysis time (155,000 accepted and 39,500 rejected time points, printed by `rusage` in the run's log). The whole `signoff run` took 617 s of wall time for its benches on 6 cores. The CI wall time is recorded below after the run that quotes it.
+The tt -45 dBm burst run took 259 s of ngspice analysis time (163,187 accepted and 37,605 rejected time points, printed by `rusage` in the run's log) in the `.ci/run` of 2026-12-23 on a clean clone, on 8 cores. In that run the spec check of `signoff run` took 652 s, and the whole of `.ci/run` 13 min 7 s of wall time (79 min of CPU time), with `SIGNOFF OPEN` at its end. The table's corner figures come from that run. At ff_hot the ripple burst and the -51 dBm burst also decide every bit (`signoff sim signoff/moswur.toml burst --corner ff_hot`, schematic).
 
 What is not built or not met yet is listed in `signoff/pending`, which CI prints.
 
