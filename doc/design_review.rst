@@ -21,7 +21,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - A detector biased by a gate voltage in weak inversion moves its current by two orders of magnitude between ss_cold and ff_hot.
      - high
      - The detector pair sits on a tail current (vdd - Vgs) / Rref with Rref in rppd like RD.
-     - ``detector`` block bench (``bench/blocks/detector.spice``) prints the detector current, drain voltage and step for a 20 mV carrier: 47 uA, 0.80 V, 4.8 mV at tt; 34 uA, 0.77 V, 7.1 mV at ss_cold; 63 uA, 0.83 V, 2.9 mV at ff_hot; 50 uA, 0.70 V, 2.9 mV at ff, 1.08 V, 125 C (schematic). The ``receive`` row passes at all three corners.
+     - ``detector`` block bench (``bench/blocks/detector.spice``) prints the detector current, drain voltage and step for a 20 mV carrier: 48 uA, 0.79 V, 4.7 mV at tt; 35 uA, 0.75 V, 7.1 mV at ss_cold; 63 uA, 0.83 V, 2.9 mV at ff_hot; 45 uA, 0.69 V, 3.1 mV at ff, 1.08 V, 125 C (schematic, with the 6 um tail). The ``receive`` row passes at all three corners.
    * - DR-3
      - Supply ripple reaching both detector gates is turned differential by gm mismatch and amplified by about 50 dB to the latch, giving 12 to 18 dB of rejection.
      - high

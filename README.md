@@ -41,11 +41,11 @@ Figures are from the schematic with junction areas and estimated wire loads. Non
 | latch offset, 3 sigma of 40 samples | 40 mV | 21.4 mV | | | `latch_offset`, schematic |
 | LNA output loading by the detector | | 0.72 dB | 0.77 dB | 0.68 dB | `lna_loading`, schematic |
 | return loss at the port | | -26.9 dB | -28.3 dB | -23.7 dB | `gain`, schematic |
-| detector current, step for a 20 mV carrier | | 47 uA, 4.8 mV | 34 uA, 7.1 mV | 63 uA, 2.9 mV | `detector`, schematic |
+| detector current, step for a 20 mV carrier | | 48 uA, 4.7 mV | 35 uA, 7.1 mV | 63 uA, 2.9 mV | `detector`, schematic |
 
 At the range crossings, slow transistors with fast resistors and capacitors (ss, 1.08 V, -40 C) and the reverse (ff, 1.32 V, 125 C), and at ff, 1.08 V, 125 C, the -45 dBm burst decides every bit and counts 16 ones, at 230, 349 and 295 uA (`signoff sim` of `burst` with these corners in a scratch configuration, schematic, run with the clock still drawn as a pulse before its edges were drawn in segments). Every block bench of `bench/blocks.toml` also runs at both crossings: the detector gives a 6.1 mV and 3.3 mV step for a 20 mV carrier, the baseband 27.4 and 25.7 dB, the latch decides in 1.4 and 0.7 ns, the detector with a 3 mV offset on one signal device rejects the supply by 30.3 and 33.4 dB (26.1 and 34.6 dB with it on both signal-branch devices), and the detector loads the LNA by 0.66 and 0.81 dB (schematic).
 
-The ripple case runs the burst at the two ripple phases that give the largest positive and negative residue at the latch input (about +9 and -9 mV at tt and ss_cold). At ff, 1.08 V, 125 C the detector draws 50 uA and gives a 2.9 mV step for a 20 mV carrier.
+The ripple case runs the burst at the two ripple phases that give the largest positive and negative residue at the latch input (about +9 and -9 mV at tt and ss_cold). At ff, 1.08 V, 125 C the detector draws 45 uA and gives a 3.1 mV step for a 20 mV carrier (`detector` with that corner in a scratch configuration, schematic).
 
 The tt -45 dBm burst run took 259 s of ngspice analysis time (163,187 accepted and 37,605 rejected time points, printed by `rusage` in the run's log) in the `.ci/run` of 2026-12-23 on a clean clone, on 8 cores. In that run the spec check of `signoff run` took 652 s, and the whole of `.ci/run` 13 min 7 s of wall time (79 min of CPU time), with `SIGNOFF OPEN` at its end. The table's corner figures come from that run. At ff_hot the ripple burst and the -51 dBm burst also decide every bit (`signoff sim signoff/moswur.toml burst --corner ff_hot`, schematic).
 
