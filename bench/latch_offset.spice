@@ -21,9 +21,8 @@ Vamp vdd_amp 0 {vdd}
 Vaux vdd_aux 0 {vdd}
 
 * 4 MHz clock from a kit buffer, 1 ns edges drawn in ten segments
-* Every segment end is a breakpoint, so no time step spans the switching of the clock chain. A longer
-* step let Newton overshoot through the buffers into the StrongARM until its nodes were NaN, and
-* ngspice starts each shorter retry from that NaN, so the run ended in timestep too small.
+* Every segment end is a breakpoint, so no time step spans the switching of the clock chain. With a
+* plain 1 ns pulse, 17 of 40 mismatch runs ended in timestep too small at a clock edge.
 Vclk clk_src 0 PWL(0n 0 10n 0
 + 10.1n {0.1*vdd} 10.2n {0.2*vdd} 10.3n {0.3*vdd} 10.4n {0.4*vdd} 10.5n {0.5*vdd} 10.6n {0.6*vdd} 10.7n {0.7*vdd} 10.8n {0.8*vdd} 10.9n {0.9*vdd} 11n {1.0*vdd}
 + 135n {vdd} 135.1n {0.9*vdd} 135.2n {0.8*vdd} 135.3n {0.7*vdd} 135.4n {0.6*vdd} 135.5n {0.5*vdd} 135.6n {0.4*vdd} 135.7n {0.3*vdd} 135.8n {0.2*vdd} 135.9n {0.1*vdd} 136n {0.0*vdd}

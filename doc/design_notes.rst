@@ -51,7 +51,7 @@ The first burst runs printed no supply current, because ``linearize`` makes a ne
 Latch offset bench stopped at the clock edge
 --------------------------------------------
 
-The first mismatch run of ``latch_offset`` ended in "timestep too small" in 17 of 40 samples, always at a clock edge and first at a node inside the clock buffer. A 1 ns pulse edge let one time step span the whole switching of the buffer, Newton overshot through it into the StrongARM until its nodes were NaN, and each shorter retry started from that NaN. Fix: the bench draws each 1 ns clock edge in ten PWL segments, so every segment end is a breakpoint and no step spans the switching, and the known offsets now sit at the latch pins behind the real coupling network (2 pF cmim, 2.65 Mohm rhigh, 20.6 kohm rppd source). All 40 samples then finished, and the 3-sigma offset is 21.4 mV against the 40 mV limit (``signoff sim signoff/moswur.toml latch_offset --corner tt --samples 40``, schematic).
+The first mismatch run of ``latch_offset`` ended in "timestep too small" in 17 of 40 samples, always at a clock edge and first at a node inside the clock buffer. The likely cause is that one time step spanned the whole 1 ns switching of the buffer and the StrongARM. This was not traced step by step. Fix: the bench draws each 1 ns clock edge in ten PWL segments, so every segment end is a breakpoint and no step spans the switching, and the known offsets now sit at the latch pins behind the real coupling network (2 pF cmim, 2.65 Mohm rhigh, 20.6 kohm rppd source). All 40 samples then finished, and the 3-sigma offset is 21.4 mV against the 40 mV limit (``signoff sim signoff/moswur.toml latch_offset --corner tt --samples 40``, schematic).
 
 Planted read-out fault gave no value
 ------------------------------------

@@ -287,6 +287,20 @@ module tb_test_controller;
     expect_frame(frame, what);
   endtask
 
+  // A count of 16 read by a polling tester whose clock is high for high clk and low for 3,
+  // and whose last rise before ready comes lead ns before the close.
+  task automatic poll_through_close(input int high, input int lead, input string what);
+    logic [11:0] frame;
+    set_window(16);
+    send_command(3'b100, high, 3);
+    read_frame(frame, 11, high, 3, 1'b1);
+    check_window(what);
+    check(ready_time - rise_before_ready == lead,
+          $sformatf("%s: rise %.0f ns before the close, want %0d", what,
+                    ready_time - rise_before_ready, lead));
+    expect_frame(frame, $sformatf("%s: count 16 with a rise %0d ns before the close", what, lead));
+  endtask
+
   task automatic set_window(input int ones);
     forced_data = -1;
     window_ones = ones;
@@ -494,26 +508,10 @@ module tb_test_controller;
     check_window("nine rises, then count 181 over 256 with a polling tester");
     expect_frame(frame, "nine rises, then count 181 over 256 with a polling tester");
 
-    // Polling tester, one rise 300 ns before the close
+    // Polling tester, one rise 300 ns before the close, then at 667 kHz one 50 ns before it
     tester_phase = 200;
-    set_window(16);
-    send_command(3'b100, 2, 3);
-    read_frame(frame, 11, 2, 3, 1'b1);
-    check_window("polling through the close");
-    check(ready_time - rise_before_ready == 300,
-          $sformatf("polling rise %.0f ns before the close, want 300",
-                    ready_time - rise_before_ready));
-    expect_frame(frame, "count 16 with a rise 300 ns before the close");
-
-    // Polling at 667 kHz, one rise 50 ns before the close
-    set_window(16);
-    send_command(3'b100, 3, 3);
-    read_frame(frame, 11, 3, 3, 1'b1);
-    check_window("polling at 667 kHz through the close");
-    check(ready_time - rise_before_ready == 50,
-          $sformatf("polling rise %.0f ns before the close, want 50",
-                    ready_time - rise_before_ready));
-    expect_frame(frame, "count 16 with a rise 50 ns before the close");
+    poll_through_close(2, 300, "polling through the close");
+    poll_through_close(3, 50, "polling at 667 kHz through the close");
     tester_phase = 100;
 
     // Read-out with rises 1 ns after clk, first flop late

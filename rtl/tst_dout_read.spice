@@ -11,9 +11,7 @@ let tst_dout_ok = 1
 
 * eleven rises: ready, bits 8 to 0, stop bit, then idle one tester period later
 if length(tst_dout_rises) ne 11
-  if tst_dout_ok
-    set tst_dout_why = "tst_dout_rises must hold the 11 read-out rises"
-  end
+  set tst_dout_why = "tst_dout_rises must hold the 11 read-out rises"
   let tst_dout_ok = 0
 end
 
@@ -26,9 +24,7 @@ if tst_dout_ok
   end
   let tst_dout_at[11] = 2*tst_dout_rises[10] - tst_dout_rises[9]
   if tst_dout_at[11] gt tst_dout_end
-    if tst_dout_ok
-      set tst_dout_why = "the run ends inside the tst_dout frame"
-    end
+    set tst_dout_why = "the run ends inside the tst_dout frame"
     let tst_dout_ok = 0
   end
 end
@@ -69,25 +65,19 @@ end
 * frame checks
 if tst_dout_ok
   if tst_dout_bits[0] eq 0
-    if tst_dout_ok
-      set tst_dout_why = "tst_dout shows no ready before the first read-out rise"
-    end
+    set tst_dout_why = "tst_dout shows no ready before the first read-out rise"
     let tst_dout_ok = 0
   end
 end
 if tst_dout_ok
   if tst_dout_bits[10] eq 0
-    if tst_dout_ok
-      set tst_dout_why = "tst_dout stop bit is 0"
-    end
+    set tst_dout_why = "tst_dout stop bit is 0"
     let tst_dout_ok = 0
   end
 end
 if tst_dout_ok
   if tst_dout_bits[11] eq 1
-    if tst_dout_ok
-      set tst_dout_why = "tst_dout stays high after the stop bit"
-    end
+    set tst_dout_why = "tst_dout stays high after the stop bit"
     let tst_dout_ok = 0
   end
 end
@@ -101,9 +91,7 @@ while tst_dout_index lt 10
 end
 if tst_dout_ok
   if tst_dout_count gt 256
-    if tst_dout_ok
-      set tst_dout_why = "tst_dout count is above 256"
-    end
+    set tst_dout_why = "tst_dout count is above 256"
     let tst_dout_ok = 0
   end
 end

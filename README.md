@@ -24,14 +24,14 @@ The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate 
 
 ## Results
 
-Figures are from the schematic with junction areas and estimated wire loads. None comes from an extracted layout or from the model yet. The corner figures come from `signoff run signoff/moswur.toml`, and the block figures from `signoff sim bench/blocks.toml BENCH` at the corner named.
+Figures are from the schematic with junction areas and estimated wire loads. None comes from an extracted layout or from the model yet. The figures of the sign-off benches (`burst`, `tester_readout`, `gain`, `gain_temp`, `supply_rejection`, `latch_offset`) come from the `signoff run signoff/moswur.toml` inside the `.ci/run` described below. Those marked * are corners that no row of that run asks for; they come from `signoff sim signoff/moswur.toml burst --corner ss_cold` and `--corner ff_hot` on the same circuit. The block figures (`lna_loading`, `detector`) come from `signoff sim bench/blocks.toml BENCH` at each corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | burst bit errors at -45 dBm | 0 | 0 | 0 | 0 | `burst`, schematic |
-| burst bit errors at -42 dBm, 100 mV 20 MHz ripple | 0 | 0 | 0 | | `burst`, schematic |
-| burst bit errors at -51 dBm (stretch) | 0 | 0 | | | `burst`, schematic |
-| supply current at -45 dBm | 500 uA | 284 uA | 175 uA | 455 uA | `burst`, schematic |
+| burst bit errors at -42 dBm, 100 mV 20 MHz ripple | 0 | 0 | 0 | 0 * | `burst`, schematic |
+| burst bit errors at -51 dBm (stretch) | 0 | 0 | 0 * | 0 * | `burst`, schematic |
+| supply current at -45 dBm | 500 uA | 285 uA | 176 uA * | 455 uA * | `burst`, schematic |
 | ones counted over 0xA5 | 12 to 20 | 16 | | | `burst`, schematic |
 | ones read by a tester polling at 71 kHz, 500 kHz, 909 kHz (own rows) | 16 | 16, 16, 16 | 16, 16, 16 | 16, 16, 16 | `tester_readout`, schematic |
 | gain, port to detector gate | 18 dB | 24.6 dB | 22.8 dB | 25.4 dB | `gain`, schematic |
@@ -48,6 +48,8 @@ At the range crossings, slow transistors with fast resistors and capacitors (ss,
 The ripple case runs the burst at the two ripple phases that give the largest positive and negative residue at the latch input (about +9 and -9 mV at tt and ss_cold). At ff, 1.08 V, 125 C the detector draws 45 uA and gives a 3.1 mV step for a 20 mV carrier (`detector` with that corner in a scratch configuration, schematic).
 
 The tt -45 dBm burst run took 259 s of ngspice analysis time (163,187 accepted and 37,605 rejected time points, printed by `rusage` in the run's log) in the `.ci/run` of 2026-12-23 on a clean clone, on 8 cores. In that run the spec check of `signoff run` took 652 s, and the whole of `.ci/run` 13 min 7 s of wall time (79 min of CPU time), with `SIGNOFF OPEN` at its end. The table's corner figures come from that run. At ff_hot the ripple burst and the -51 dBm burst also decide every bit (`signoff sim signoff/moswur.toml burst --corner ff_hot`, schematic).
+
+With no carrier the baseband difference settles to zero and the latch decides a tie. In the noiseless schematic it then gives 1s: the tt -45 dBm burst's waveform shows data at 1 for the first 2 us and again from about 7 us after the last bit, while all 16 burst bits are right (`burst_wave.txt` of `signoff sim signoff/moswur.toml burst --corner tt`, schematic). On silicon, noise and the latch's offset will set the idle bits. The specification judges only the burst's bits, so no row covers the idle output.
 
 What is not built or not met yet is listed in `signoff/pending`, which CI prints.
 
