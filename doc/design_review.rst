@@ -56,7 +56,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - A count shifted out on a slow tester clock makes the burst deck about 27 us long, and seven burst runs exceed the CI time.
      - medium
      - Superseded by DR-15: the count now leaves at the tester's pace, because one bit per clk cannot be read on the tester port. The read-out is carrier-free, so the deck grows to 33.4 us at small cost, and the carrier's step is left to the simulator's error control.
-     - The tt ``burst`` run prints ngspice's CPU time and step counts (``rusage``). In the ``.ci/run`` of 2026-12-23 on a clean clone the tt -45 dBm burst took 259 s of analysis (163,187 accepted, 37,605 rejected points), and the whole CI run 13 min 7 s of wall time on 8 cores, under the plan's 25 min target.
+     - The tt ``burst`` run prints ngspice's CPU time and step counts (``rusage``). In two ``.ci/run`` runs on clean clones on 2026-12-23, the tt -45 dBm burst took 259 s and 320 s of analysis (both 163,187 accepted, 37,605 rejected points), and the whole CI run 13 min 7 s and 15 min 26 s of wall time on 8 cores, under the plan's 25 min target.
    * - DR-10
      - Arithmetic slips in the plan's step count, rejection table and first-zero margin.
      - low

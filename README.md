@@ -47,7 +47,7 @@ At the range crossings, slow transistors with fast resistors and capacitors (ss,
 
 The ripple case runs the burst at the two ripple phases that give the largest positive and negative residue at the latch input (about +9 and -9 mV at tt and ss_cold). At ff, 1.08 V, 125 C the detector draws 45 uA and gives a 3.1 mV step for a 20 mV carrier (`detector` with that corner in a scratch configuration, schematic).
 
-The tt -45 dBm burst run took 259 s of ngspice analysis time (163,187 accepted and 37,605 rejected time points, printed by `rusage` in the run's log) in the `.ci/run` of 2026-12-23 on a clean clone, on 8 cores. In that run the spec check of `signoff run` took 652 s, and the whole of `.ci/run` 13 min 7 s of wall time (79 min of CPU time), with `SIGNOFF OPEN` at its end. The table's corner figures come from that run. At ff_hot the ripple burst and the -51 dBm burst also decide every bit (`signoff sim signoff/moswur.toml burst --corner ff_hot`, schematic).
+`.ci/run` ran twice on clean clones on 2026-12-23, on 8 cores: before and after a review clean-up that changed only the controller testbench, the frame reader's structure and the docs. Both ended in `SIGNOFF OPEN` and gave the same figures. The tt -45 dBm burst took 259 s and 320 s of ngspice analysis time, both with 163,187 accepted and 37,605 rejected time points (printed by `rusage` in the run's log). The spec check of `signoff run` took 652 s and 765 s, and the whole of `.ci/run` took 13 min 7 s and 15 min 26 s of wall time (79 and 90 min of CPU time). The table's corner figures come from these runs. At ff_hot the ripple burst and the -51 dBm burst also decide every bit (`signoff sim signoff/moswur.toml burst --corner ff_hot`, schematic).
 
 With no carrier the baseband difference settles to zero and the latch decides a tie. In the noiseless schematic it then gives 1s: the tt -45 dBm burst's waveform shows data at 1 for the first 2 us and again from about 7 us after the last bit, while all 16 burst bits are right (`burst_wave.txt` of `signoff sim signoff/moswur.toml burst --corner tt`, schematic). On silicon, noise and the latch's offset will set the idle bits. The specification judges only the burst's bits, so no row covers the idle output.
 
