@@ -137,6 +137,31 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - low
      - Benches drive the tester pins 100 ns after a clk rise.
      - An Icarus assertion on pin changes near clk rises. Ready comes 36 clk after the last opcode rise in both Icarus and d_cosim.
+   * - DR-26
+     - One amplitude on the settled 1s at bb1 hides the model's coupling corners: with the 30 kHz corner wrong by a factor of 2 the 1s move 0.4 dB, while the first 0's margin moves 5.2 dB.
+     - medium
+     - The agreement figure is the worst difference over the mid-bit samples at bb1 of the first preamble bits, the first 0 included.
+     - Not yet run: the model and its bench are not built (``moswur:spec:model_agreement`` in ``signoff/pending``).
+   * - DR-27
+     - The flow's hold check would pair the fast Liberty's cold clock tree with a latch delay taken at 125 C, and a typed delay goes stale when the latch changes.
+     - medium
+     - The SDC gives data a minimum input delay of 0 and a generous constant maximum.
+     - Not yet run: the flow script is not written (``moswur:spec:flow_hold_slack``).
+   * - DR-28
+     - The latch has no input-referred noise in either clock state, so a plain ``.noise`` run would leave it out of the model's bit-error rate.
+     - medium
+     - ``.noise`` of the input pair at its evaluation-phase current with the outputs held at the precharge level, or a stated kT/C estimate.
+     - Not yet run: the model is not built.
+   * - DR-29
+     - The 5 pF DC block's bottom plate adds about 31 fF on the match's resonant node after extraction, which would move the resonance to about 834 MHz and cost about 1.4 dB of gain.
+     - low
+     - The off-core match is retuned on the extracted core at tt and its values recorded, with the return loss better than -10 dB at 868 MHz.
+     - ``gain`` prints ``s11_db`` on the extracted core (see the drawn-core rows of ``signoff/rfcore.toml`` and ``signoff/moswur.toml``).
+   * - DR-30
+     - The 64-clk time-out is 16 us, so a 50 kHz tester clock, which meets "under 1 MHz", has every command dropped.
+     - low
+     - Already handled by DR-20. The README states both ends: bits of a command at most 15.75 us apart, tst_clk at least 500 ns high and low.
+     - Icarus cases at an 8.002 us period (slow end) and at 1 MHz with 450 ns high (fast end) in ``make controller-tests``.
 
 The findings DR-11 to DR-13 come from a second review, of the change to M1's bias, by a reviewer who saw only the specification and the revised plan. Its proposal for DR-11 (source degeneration) was adopted, and the moderate-inversion bias without degeneration was dropped.
 

@@ -11,7 +11,7 @@ XMBP2 clk_i clk_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 * tail, wide enough that the pair's sources fall within 1 ns
 XMT tail clk_i vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* input pair, 4u/0.5u a side in two fingers for about 12 mV of 3-sigma offset
+* input pair, 4u/0.5u a side in two fingers, about 12 mV of 3-sigma offset from the pair alone
 XMIP1 node_p lat_p tail vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIP2 node_p lat_p tail vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN1 node_n lat_n tail vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
