@@ -5,7 +5,7 @@
 XRcas vdd ncas vss rppd w=1u l=2u b=0
 * cascode tap, one rppd segment of the top leg
 XRtop ncas ndiv vss rhigh w=0.5u l=4u b=0
-* 12 kohm of rhigh at -2300 ppm/K, so the divider current rises about 35% over temperature
+* 13 kohm of rhigh at -2300 ppm/K, so the divider current rises about 37% from -40 to 125 C
 XRbot ndiv nmr vss rppd w=1u l=1u b=0
 * bottom leg, a small boost above the replica
 XMR nmr nmr nrs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.54p ad=0.54p ps=4.54u pd=4.54u
@@ -18,12 +18,17 @@ XRs5 nrs4 vss vss rppd w=2u l=10u b=0
 * five of M1's degeneration units in series
 
 * filtered taps
-XRf ndiv vbias_f vss rhigh w=0.5u l=300u b=0
-* about 800 kohm against Cf gives a corner near 1 kHz
+XRf1 ndiv nrf1 vss rhigh w=0.5u l=100u b=0
+XRf2 nrf1 nrf2 vss rhigh w=0.5u l=100u b=0
+XRf3 nrf2 vbias_f vss rhigh w=0.5u l=100u b=0
 XCf vbias_f vss cap_cmim w=60u l=60u
-XRfc ncas vcas_f vss rhigh w=0.5u l=400u b=0
+* 970 kohm and 5.4 pF, a corner near 30 kHz
+XRfc1 ncas nrfc1 vss rhigh w=0.5u l=100u b=0
+XRfc2 nrfc1 nrfc2 vss rhigh w=0.5u l=100u b=0
+XRfc3 nrfc2 nrfc3 vss rhigh w=0.5u l=100u b=0
+XRfc4 nrfc3 vcas_f vss rhigh w=0.5u l=100u b=0
 XCfc vcas_f vss cap_cmim w=50u l=50u
-* 1.1 Mohm and 3.7 pF, because ripple on vcas_f moves M1's drain and so lna_out against vdd
+* 1.3 Mohm and 3.75 pF, a corner near 33 kHz, because ripple on vcas_f moves M1's drain and so lna_out against vdd
 
 * estimated wire capacitance
 Cw_div ndiv vss 5f
