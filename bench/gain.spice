@@ -14,8 +14,9 @@ Xbb det_p det_n bb_p bb_n lat_p lat_n vdd 0 bbamp
 op
 let gate_v = v(xrf.xlna.gate)
 let gate_offset_mv = (v(xrf.xlna.gate) - v(vbias_f))*1000
-let m1_ua = @n.xrf.xlna.xm1.nsg13_lv_nmos[ids]*1e6
-print gate_v gate_offset_mv m1_ua
+* M1's current as the drop on its degeneration, which an extracted core also has
+let rs_drop_mv = v(xrf.xlna.src)*1000
+print gate_v gate_offset_mv rs_drop_mv
 ac lin 1 868meg 868meg
 let gain_db = db(v(xrf.xdet.gate_s))
 let lna_out_db = db(v(xrf.lna_out))

@@ -60,10 +60,4 @@ XRfd2 nfd vdet_f vss rhigh w=0.5u l=100u b=0
 XCfd vdet_f vdd cap_cmim w=40u l=40u
 * 2.4 pF to vdd, large against the two Cc, so both ends of each gate network carry the same ripple
 
-* estimated wire capacitance
-Cw_gs gate_s vss 5f
-Cw_gr gate_r vss 5f
-Cw_tail tail vss 5f
-Cw_dp det_p vss 8f
-Cw_dn det_n vss 8f
 .ends detector

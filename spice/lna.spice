@@ -25,9 +25,4 @@ XCcas vcas_f vss cap_cmim w=20u l=20u
 XRL vdd lna_out vss rppd w=2u l=10.5u b=0
 * 1.4 kohm, gm RL near 2.3 with the output pole well above 868 MHz
 
-* estimated wire capacitance
-Cw_gate gate vss 8f
-Cw_src src vss 5f
-Cw_mid mid vss 3f
-Cw_out lna_out vss 10f
 .ends lna

@@ -30,9 +30,4 @@ XRfc4 nrfc3 vcas_f vss rhigh w=0.5u l=100u b=0
 XCfc vcas_f vss cap_cmim w=50u l=50u
 * 1.3 Mohm and 3.75 pF, a corner near 33 kHz, because ripple on vcas_f moves M1's drain and so lna_out against vdd
 
-* estimated wire capacitance
-Cw_div ndiv vss 5f
-Cw_cas ncas vss 5f
-Cw_mr nmr vss 3f
-Cw_rs nrs vss 3f
 .ends tcbias
