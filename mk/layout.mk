@@ -1,6 +1,7 @@
 # rfcore layout: Magic draws it, KLayout adds the resistor layers Magic leaves out
 .PHONY: layout pex
 
+PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_GDS := build/layout/rfcore.gds
 PYTHON_EXE ?= python3
