@@ -1,15 +1,7 @@
 MOSWUR supply to latch input rejection at 1 MHz
 .include spice/moswur.spice
 .include bench/match.spice
-
-* ripple enters on vdd only; the RF port is terminated and quiet
-vdd vdd 0 dc {vdd} ac 1
-Rport port 0 50
-Xmatch port rf_in match
-Xrx rf_in clk data sel_bias sel_bb test_pad vdd 0 moswur
-vclk clk 0 0
-vsb sel_bias 0 0
-vsc sel_bb 0 0
+.include bench/supply_ac.spice
 
 .control
 ac lin 1 1meg 1meg
@@ -17,8 +9,6 @@ let vdiff = v(xrx.lat_p) - v(xrx.lat_n)
 let rejection_db = -db(vdiff)
 let det_cm_db = db((v(xrx.det_p) + v(xrx.det_n))/2)
 let det_diff_db = db(v(xrx.det_p) - v(xrx.det_n))
-let gate_cm_db = db((v(xrx.xrf.xdet.gate_s) + v(xrx.xrf.xdet.gate_r))/2)
-let gate_diff_db = db(v(xrx.xrf.xdet.gate_s) - v(xrx.xrf.xdet.gate_r))
-print rejection_db det_cm_db det_diff_db gate_cm_db gate_diff_db
+print rejection_db det_cm_db det_diff_db
 .endc
 .end
