@@ -127,10 +127,12 @@ nmos m2   56.0  77.0 2 0.26 5
 # Rs and the five replica units, interleaved: Rs5 Rs4 Rs Rs3 Rs2 Rs1
 res rs    51.0 60.5 0 rppd 2 10 6
 res rl    60.3 77.0 0 rppd 2 10.5 1
-# divider next to MR: Rcas (rppd), Rtop (rhigh), Rbot (rppd)
-res rcas  64.0 72.7 0 rppd 1 2 1
-res rtop  66.0 72.7 0 rhigh 0.5 4 1
-res rbot  67.5 75.7 0 rppd 1 1 1
+# divider next to MR, centred on one line: Rcas1 Rtop1 Rbot Rtop2 Rcas2
+res rcas1 64.0 73.2 0 rppd 1 1 1
+res rtop1 66.0 72.7 0 rhigh 0.5 2 1
+res rbot  67.5 73.2 0 rppd 1 1 1
+res rtop2 69.5 72.7 0 rhigh 0.5 2 1
+res rcas2 71.0 73.2 0 rppd 1 1 1
 res riso  10.0 62.0 0 rhigh 0.5 37 1
 # Rfc4..Rfc1 on bars 0..3, Rf1..Rf3 on bars 4..6
 res rbias  4.0 101 90 rhigh 0.5 100 7
@@ -209,14 +211,15 @@ wire m3 0.3 56.6 $yt 56.6 81.0 53.0 81.0
 stack 53.0 81.0 3 6
 rect m6 50.0 80.15 53.85 81.85
 
-# MR: drain to gate, source (nrs) to Rs1, drain (nmr) to Rbot
+# MR: drain to gate, source (nrs) to Rs1, drain (nmr) over the divider row to Rbot
 rect m1 59.87 74.8 60.13 75.395
 v2 [px mr/S] [expr {$yc - 0.47}]
 wire m3 0.3 [px mr/S] [expr {$yc - 0.47}] 63.3 [expr {$yc - 0.47}] 63.3 [py rs/R1_5] [px rs/R1_5] [py rs/R1_5]
 v2 [px rs/R1_5] [py rs/R1_5]
 v2 [px mr/D] [expr {$yc + 0.48}]
-wire m3 0.3 [px mr/D] [expr {$yc + 0.48}] [px rbot/R2] [expr {$yc + 0.48}] [px rbot/R2] [py rbot/R2]
-v2 [px rbot/R2] [py rbot/R2]
+wire m3 0.3 [px mr/D] [expr {$yc + 0.48}] 63.6 [expr {$yc + 0.48}] 63.6 78.0 [px rbot/R1] 78.0
+v2 [px rbot/R1] 78.0
+wire m2 0.3 [px rbot/R1] [py rbot/R1] [px rbot/R1] 78.0
 
 # dummies tied to the ring
 foreach {x1 x2 xr} {55.0 55.81 54.2 61.26 62.07 62.77} {
@@ -239,17 +242,22 @@ wire m1 0.3 [px rs/R2_2] 59.65 50.45 59.65 50.45 72.1 54.2 72.1
 rect m5 48.0 60.0 51.2 62.6
 stack 50.45 60.8 1 5
 
-# divider
-wire m1 0.2 [px rcas/R2] [py rcas/R2] [px rtop/R2] [py rtop/R2]
-wire m1 0.2 [px rtop/R1] [py rtop/R1] [px rbot/R1] [py rbot/R1]
+# divider: vdd, ncas and ndiv below the row, ncas1 and ntop jumpers above it
+wire m1 0.2 [px rtop1/R2] [py rtop1/R2] [px rbot/R2] [py rtop1/R2] [px rbot/R2] [py rbot/R2]
+wire m1 0.2 [px rtop2/R2] [py rtop2/R2] [px rcas2/R2] [py rtop2/R2] [px rcas2/R2] [py rcas2/R2]
+foreach r {rcas1 rtop1 rtop2 rcas2} { v2 [px $r/R1] [py $r/R1] }
+wire m3 0.3 [px rtop1/R1] [py rtop1/R1] [px rtop1/R1] 76.3 [px rtop2/R1] 76.3 [px rtop2/R1] [py rtop2/R1]
+wire m3 0.3 [px rcas1/R1] [py rcas1/R1] [px rcas1/R1] 77.1 [px rcas2/R1] 77.1 [px rcas2/R1] [py rcas2/R1]
 
 # ncas and ndiv to the right end of the filter bars
 set x4 [px rbias/R1_4]
-stack [px rcas/R2] [py rcas/R2] 2 4
-wire m4 0.3 [px rcas/R2] [py rcas/R2] [px rcas/R2] 100.3 107.2 100.3 107.2 [py rbias/R1_3] $x4 [py rbias/R1_3]
+stack [px rcas2/R2] [py rcas2/R2] 2 4
+wire m4 0.3 [px rcas2/R2] [py rcas2/R2] [px rcas2/R2] 100.3 107.2 100.3 107.2 [py rbias/R1_3] $x4 [py rbias/R1_3]
 stack $x4 [py rbias/R1_3] 2 4
-v2 [px rtop/R1] [py rtop/R1]
-wire m3 0.3 [px rtop/R1] [py rtop/R1] [px rtop/R1] 99.5 106.0 99.5 106.0 [py rbias/R1_4] $x4 [py rbias/R1_4]
+stack [px rtop1/R2] [py rtop1/R2] 2 4
+wire m4 0.3 [px rtop1/R2] [py rtop1/R2] [px rtop1/R2] 79.0
+stack [px rtop1/R2] 79.0 3 4
+wire m3 0.3 [px rtop1/R2] 79.0 [px rtop1/R2] 99.5 106.0 99.5 106.0 [py rbias/R1_4] $x4 [py rbias/R1_4]
 v2 $x4 [py rbias/R1_4]
 
 # filter bar jumpers: left ends 5-4, 3-2, 1-0; right ends 6-5, 2-1
@@ -278,7 +286,7 @@ rect m6 64.3 108.65 66.0 113.5
 # vdd: RL and Rcas, TopMetal1 from Ccr
 wire m1 0.3 [px rl/R1] [py rl/R1] [px rl/R1] 89.5
 stack [px rl/R1] 89.5 1 6
-wire m2 0.3 [px rl/R1] [py rl/R1] 63.5 [py rl/R1] 63.5 [py rcas/R1] [px rcas/R1] [py rcas/R1]
+wire m2 0.3 [px rl/R1] [py rl/R1] 63.5 [py rl/R1] 63.5 [py rcas1/R2] [px rcas1/R2] [py rcas1/R2]
 rect m6 60.45 88.65 62.15 98.7
 rect m6 60.45 97.0 100.0 98.7
 rect m6 98.0 94.0 100.0 98.7
@@ -461,7 +469,7 @@ stack 131.0 54.95 1 3
 wire m3 0.3 131.0 54.95 131.0 $ybot
 
 # Metal2 landing area on the small generator pads
-foreach r {riso rtop r2 r3} {
+foreach r {riso rtop1 rtop2 r2 r3} {
     foreach e {R1 R2} { pad2 [px $r/$e] [py $r/$e] }
 }
 foreach {r n} {rbias 7 rdet 12 rb 2 rref 2 rd 4} {
@@ -494,7 +502,7 @@ tag vss m5 60.0 63.5 1
 tag xlna/gate m4 57.9 65.0
 tag xlna/src m3 58.0 [expr {$yc - 0.47}]
 tag lna_out m3 60.6 [expr {$yc2 + 0.48}]
-tag xbias/nmr m3 65.0 [expr {$yc + 0.48}]
+tag xbias/nmr m3 62.5 [expr {$yc + 0.48}]
 tag xdet/gate_s m3 83.0 70.0
 tag xdet/gate_r m3 84.0 68.0
 tag xdet/tail m4 100.0 $ytl
