@@ -62,3 +62,33 @@ Controller test gaps
 --------------------
 
 Three gaps in the controller's testbench were found while it was extended for the tester-paced read-out. An undefined opcode decoded as a count went unseen, because the mode check looked only at sel_bias and sel_bb, which are 0 both in normal mode and while counting. The bench now also requires tst_dout to stay at 0 for 300 clk after 011, 110 and 111. A guard of one clk after the window closes also passed the first polling test, so a 667 kHz polling case now puts a rise 50 ns before the close. A failed ``.meas`` with no preset value left its name undefined in the deck reader, which then printed an unexpected error, so the reader presets every measured value.
+
+Drawn core: generator placement
+-------------------------------
+
+Two capacitors were missing from the first GDS of ``layout/rfcore.tcl``. Identical generator cells made at one box fail with "Can't place a cell on an exact copy of itself", so Csrc and Ctf were never placed. Fix: each ``magic::gencell`` call is made at the device's final position.
+
+Drawn core: rule errors from the generators
+-------------------------------------------
+
+Magic's full rule check on the first placement found four groups of errors, all from generator cells as drawn. The 5 um fingers of MT and MTr brought the gate strap within 0.105 um of the Metal2 source and drain strips (150 M2.b), mended with ``viasrc 90 viadrn 90`` on those two devices. The 0.5 um resistor pads and the single-finger gate pads were under the 0.144 um2 Metal2 area (119 M2.d), mended with Metal2 landing patches in the top cell. A thin Metal1 wire between two adjacent bar pads left 0.11 um notches at the Rb ends (M1.b), mended with one Metal1 block over both pads. MT, MTr and MSr sat more than 20 um from a substrate tap (LU.b, MSr only in the kit's KLayout deck), mended with tap strips beside them.
+
+Drawn core: EXTBlock spacing
+----------------------------
+
+The first ``signoff run signoff/rfcore.toml --only drc,lvs`` gave 27 EXTB.b errors. EXTBlock, made by growing each bar's PolyRes by 0.18 um, left shapes 0.12 um apart between the bars of an array. Fix: the KLayout step (``layout/rfcore_layers.py``) merges the grown shapes with a 0.2 um closing.
+
+Drawn core: match detuned by extraction
+---------------------------------------
+
+On the extracted core the return loss fell from -24.6 dB to -7.2 dB at tt and the gain by about 1.9 dB (``signoff run signoff/rfcore.toml``). The plan expected about 31 fF from the DC block's bottom plate, but the gate node alone carries 41 fF and rf_in another 13.5 fF. Fix: the off-core match is retuned on the extracted core at tt from 90 nH and 0.35 pF to 91 nH (an E24 value) and 0.30 pF, which gives -24.3 dB at tt, -23.5 dB at ss_cold and -26.6 dB at ff_hot (extracted). 92 nH reached -34 dB at tt, but 91 nH leaves more room for the capacitor's tolerance (0.29 pF gives -14.2 dB and 0.31 pF -22.6 dB).
+
+Drawn core: interleaved divider
+-------------------------------
+
+The first drawing kept Rcas, Rtop and Rbot as three devices side by side, because each extra pair of bar ends adds contact resistance (about 70 ohm on a 1 um rppd bar and 320 ohm on a 0.5 um rhigh bar, from one-resistor runs of the kit model). That left the divider segments not interleaved. Fix: Rcas as two 1 um rppd units, Rtop as two 2 um rhigh units and Rbot as one rppd unit, placed Rcas1 Rtop1 Rbot Rtop2 Rcas2 so that both materials and all three legs share one centroid. The schematic lists the same units, so the kit model carries the same contact resistance. The divider total rose from 14.2 to 14.6 kohm, the gain at tt fell 0.1 dB and the worst gain variation improved from 0.725 to 0.677 dB (extracted, nine process and supply combinations). netgen merges series resistors before comparing, so LVS cannot see the split. The extracted netlist was read to check that each unit sits between its own nets.
+
+Probes into the drawn core through moswur
+-----------------------------------------
+
+With rfcore extracted, ``signoff`` maps a probe into the core where rfcore is instantiated in the deck itself (``v(xrf.xdet.gate_s)`` becomes ``v(xrf.xdet_gate_s)``), but leaves a probe through moswur (``v(xrx.xrf.xdet.gate_s)``) as written, and ngspice rejects it. The supply-rejection deck printed the detector gate ripple that way and gave no value at all. Fix: the rejection figures and the gate ripple are now two decks on one shared supply setup (``bench/supply_ac.spice``), so the rejection rows are judged on the extracted core. The gate ripple row stays pending as a fault of the tool, with the same bench on the schematic standing in (``make ripple-schematic``).
