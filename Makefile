@@ -16,11 +16,17 @@ include mk/*.mk
 .PHONY: unit
 unit: $(UNIT_TESTS)
 
+# The decided bits are printed even when signoff finds a row missed, and the target then
+# fails with its status.
 sim: cosim
-	$(SIGNOFF) sim $(CONFIG) burst --corner $(CORNER) --at pin_dbm=$(PIN) --at ripple_vpp=0 --out build/sim
-	@for run in build/sim/spec/burst/*/; do \
-	  echo "$$run"; python3 scripts/burst_decide.py $$run || exit 1; \
-	done
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) burst --corner $(CORNER) --at pin_dbm=$(PIN) --at ripple_vpp=0 --out build/sim || status=$$?; \
+	runs=0; for run in build/sim/spec/burst/*/; do \
+	  test -d "$$run" || continue; runs=$$((runs + 1)); \
+	  echo "$$run"; python3 scripts/burst_decide.py $$run || status=1; \
+	done; \
+	test $$runs -gt 0 || { echo "no burst run in build/sim"; status=1; }; \
+	exit $$status
 
 corners: cosim
 	for bench in gain gain_temp supply_rejection burst; do \

@@ -128,15 +128,17 @@ meas tran supply_avg avg i(vdd) from=2u to=18u
 let supply_ua = -supply_avg*1e6
 print supply_ua
 rusage time totaltime tranpoints accept rejected traniter
-linearize v(data) v(tst_dout) v(clk)
-wrdata burst_wave.txt v(data) v(tst_dout) v(clk)
+linearize v(data) v(tst_dout) v(clk) v(xrx.lat_p) v(xrx.lat_n)
+let latch_diff = v(xrx.lat_p) - v(xrx.lat_n)
+wrdata burst_wave.txt v(data) v(tst_dout) v(clk) latch_diff
 
 * burst again at the other ripple phase
 if ripple > 0
   alter @vripple[pulse] = [ 0 $&ripple $&phase_minus 1n 1n 24n 50n ]
   tran 1n 18.5u
-  linearize v(data) v(tst_dout) v(clk)
-  wrdata burst_wave_phase.txt v(data) v(tst_dout) v(clk)
+  linearize v(data) v(tst_dout) v(clk) v(xrx.lat_p) v(xrx.lat_n)
+  let latch_diff = v(xrx.lat_p) - v(xrx.lat_n)
+  wrdata burst_wave_phase.txt v(data) v(tst_dout) v(clk) latch_diff
 end
 
 echo "tstart $&tstart" > burst_params.txt

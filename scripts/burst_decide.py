@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Decide the burst bits and read the shifted-out ones count from a burst run."""
+"""Decide the burst bits, find their decision margin and read the shifted-out ones count from a burst run."""
+import math
 import os
 import sys
 
@@ -33,28 +34,32 @@ def read_params(path):
 
 
 def read_wave(path):
-    # wrdata writes a time and a value column for each vector: data, tst_dout, clk
-    time, data, dout, clock = [], [], [], []
+    # wrdata writes a time and a value column for each vector: data, tst_dout, clk and
+    # the latch-input difference lat_p - lat_n
+    time, data, dout, clock, latch = [], [], [], [], []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split()
             if not words:
                 continue
-            if len(words) != 6:
-                raise BadRun(f"{path}:{number}: expected 6 columns, got {len(words)}")
+            if len(words) != 8:
+                raise BadRun(f"{path}:{number}: expected 8 columns, got {len(words)}")
             try:
                 values = [float(word) for word in words]
             except ValueError:
                 raise BadRun(f"{path}:{number}: not a number in {line.strip()!r}")
+            if not all(math.isfinite(value) for value in values):
+                raise BadRun(f"{path}:{number}: not a finite number in {line.strip()!r}")
             time.append(values[0])
             data.append(values[1])
             dout.append(values[3])
             clock.append(values[5])
+            latch.append(values[7])
     if len(time) < 2:
         raise BadRun(f"{path}: no waveform")
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise BadRun(f"{path}: time is not increasing")
-    return time, data, dout, clock
+    return time, data, dout, clock, latch
 
 
 def value_at(time, values, when):
@@ -82,22 +87,36 @@ def rising_edges(time, clock, threshold):
     return edges
 
 
-def decide(timing, bits, time, data, clock):
-    """Return the decided bits: the latch sample taken at the clock edge nearest each mid-bit."""
-    threshold = timing["vdd"] / 2
-    edges = rising_edges(time, clock, threshold)
+def decision_edges(timing, bits, time, clock):
+    """Return the clock rise nearest each mid-bit, the edge whose decision is the bit."""
+    edges = rising_edges(time, clock, timing["vdd"] / 2)
     if not edges:
         raise BadRun("the clock never rises")
-    decided = []
+    chosen = []
     for index in range(len(bits)):
         middle = timing["tstart"] + (index + 0.5) * timing["tbit"]
         edge = min(edges, key=lambda candidate: (abs(candidate - middle), candidate))
         if abs(edge - middle) > timing["tclk"]:
             raise BadRun(f"no clock edge near mid-bit {index}")
+        chosen.append(edge)
+    return chosen
+
+
+def decide(timing, bits, time, data, clock):
+    """Return the decided bits: the latch sample taken at the clock edge nearest each mid-bit."""
+    threshold = timing["vdd"] / 2
+    decided = []
+    for edge in decision_edges(timing, bits, time, clock):
         # The latch output settles within a quarter clock and holds to the next edge.
         level = value_at(time, data, edge + 0.8 * timing["tclk"])
         decided.append(1 if level > threshold else 0)
     return decided
+
+
+def margins(timing, bits, time, latch, clock):
+    """Return lat_p - lat_n at each decision edge, signed so that the correct side is positive."""
+    edges = decision_edges(timing, bits, time, clock)
+    return [(1 if bit else -1) * value_at(time, latch, edge) for bit, edge in zip(bits, edges)]
 
 
 def read_count(timing, time, dout):
@@ -125,30 +144,38 @@ def read_count(timing, time, dout):
 
 def main(folder):
     timing, bits = read_params(os.path.join(folder, "burst_params.txt"))
-    waves = ["burst_wave.txt"]
-    # A ripple run repeats the burst at a second ripple phase.
+
+    # A ripple run repeats the burst at a second ripple phase. The first burst runs at the
+    # phase of the largest positive residue at the latch input, the second at the largest
+    # negative one.
+    waves = [("burst_wave.txt", "bit_errors_phase_plus")]
     if os.path.exists(os.path.join(folder, "burst_wave_phase.txt")):
-        waves.append("burst_wave_phase.txt")
-    # The first burst runs at the ripple phase of the largest positive residue, the second
-    # at the largest negative one.
-    phase_names = {"burst_wave.txt": "bit_errors_phase_plus", "burst_wave_phase.txt": "bit_errors_phase_minus"}
-    worst = 0
+        waves.append(("burst_wave_phase.txt", "bit_errors_phase_minus"))
+
     per_phase = {}
-    for name in waves:
-        time, data, dout, clock = read_wave(os.path.join(folder, name))
+    worst = None
+    for name, figure in waves:
+        time, data, dout, clock, latch = read_wave(os.path.join(folder, name))
         decided = decide(timing, bits, time, data, clock)
-        errors = sum(sent != got for sent, got in zip(bits, decided))
-        worst = max(worst, errors)
-        per_phase[phase_names[name]] = errors
-        print(f"{name}: bit  sent  decided")
-        for index, (sent, got) in enumerate(zip(bits, decided)):
-            print(f"{index:3d}  {sent:4d}  {got:7d}{'  error' if sent != got else ''}")
+        margin = margins(timing, bits, time, latch, clock)
+        per_phase[figure] = sum(sent != got for sent, got in zip(bits, decided))
+        print(f"{name}: bit  sent  decided  margin_mv")
+        for index, (sent, got, volts) in enumerate(zip(bits, decided, margin)):
+            flag = "  error" if sent != got else ""
+            print(f"{index:3d}  {sent:4d}  {got:7d}  {1e3 * volts:9.2f}{flag}")
+            if worst is None or volts < worst[0]:
+                worst = (volts, index, name)
         if name == "burst_wave.txt":
             count = read_count(timing, time, dout)
-    if len(waves) == 2:
-        for name, errors in per_phase.items():
-            print(f"{name} = {errors}")
-    print(f"bit_errors = {worst}")
+
+    # With no ripple every phase is the same, so the one burst stands for both.
+    if len(waves) == 1:
+        per_phase["bit_errors_phase_minus"] = per_phase["bit_errors_phase_plus"]
+    for figure, errors in per_phase.items():
+        print(f"{figure} = {errors}")
+    print(f"smallest margin at bit {worst[1]} of {worst[2]}")
+    print(f"bit_errors = {max(per_phase.values())}")
+    print(f"margin_mv = {1e3 * worst[0]:.3f}")
     print(f"count_ones = {count}")
 
 

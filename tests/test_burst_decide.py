@@ -1,4 +1,4 @@
-"""Known-answer tests of the burst decision and count read-out."""
+"""Known-answer tests of the burst decision, decision margin and count read-out."""
 import os
 import subprocess
 import sys
@@ -16,8 +16,25 @@ READOUT_FIRST, READOUT_PERIOD = 20e-6, 1.25e-6
 TSTOP = READOUT_FIRST + 12 * READOUT_PERIOD
 
 
-def write_run(folder, decision, count_frame=None, ready=18.5e-6, stop=1, tstop=TSTOP, bits=BITS, step=2e-9):
-    """decision(edge_time) gives the latch's bit after each clock edge.
+def bit_index(time):
+    return int((time - TSTART) // TBIT)
+
+
+def clean_latch(time):
+    """50 mV at the latch input on the side of the bit being sent."""
+    return 0.05 * (2 * sent_bit(time, latency=0) - 1)
+
+
+def latch_with(volts):
+    """Latch input difference on the correct side, with volts[k] in bit k and 50 mV elsewhere."""
+    def latch(time):
+        return (2 * sent_bit(time, latency=0) - 1) * volts.get(bit_index(time), 0.05)
+    return latch
+
+
+def write_run(folder, decision, count_frame=None, ready=18.5e-6, stop=1, tstop=TSTOP, bits=BITS, step=2e-9,
+              latch=clean_latch, name="burst_wave.txt"):
+    """decision(edge_time) gives the latch's bit after each clock edge, latch(time) lat_p - lat_n.
 
     tst_dout shows ready from the time ready, and each tester rise advances it by one
     bit, 600 ns late: the count MSB first, the stop bit, then 0.
@@ -43,8 +60,9 @@ def write_run(folder, decision, count_frame=None, ready=18.5e-6, stop=1, tstop=T
             dout = VDD * frame[slot]
         else:
             dout = 0.0
-        lines.append(f"{time:.12e} {data:.6e} {time:.12e} {dout:.6e} {time:.12e} {clock:.6e}\n")
-    with open(os.path.join(folder, "burst_wave.txt"), "w") as handle:
+        lines.append(f"{time:.12e} {data:.6e} {time:.12e} {dout:.6e} {time:.12e} {clock:.6e} "
+                     f"{time:.12e} {latch(time):.6e}\n")
+    with open(os.path.join(folder, name), "w") as handle:
         handle.writelines(lines)
 
 
@@ -59,8 +77,13 @@ def run_script(folder):
     for line in result.stdout.splitlines():
         if " = " in line:
             name, value = line.split(" = ")
-            figures[name] = int(value)
+            figures[name] = float(value)
     return result.returncode, figures
+
+
+def worst_line(folder):
+    result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
+    return [line for line in result.stdout.splitlines() if line.startswith("smallest margin")]
 
 
 class KnownAnswers(unittest.TestCase):
@@ -71,7 +94,14 @@ class KnownAnswers(unittest.TestCase):
         write_run(self.folder, sent_bit, count_frame=13)
         code, figures = run_script(self.folder)
         self.assertEqual(code, 0)
-        self.assertEqual(figures, {"bit_errors": 0, "count_ones": 13})
+        self.assertEqual(figures, {"bit_errors_phase_plus": 0, "bit_errors_phase_minus": 0, "bit_errors": 0,
+                                   "margin_mv": 50.0, "count_ones": 13})
+
+    def test_no_ripple_phases_carry_the_errors(self):
+        write_run(self.folder, lambda time: 1 - sent_bit(time), count_frame=1)
+        figures = run_script(self.folder)[1]
+        self.assertEqual(figures["bit_errors_phase_plus"], 16)
+        self.assertEqual(figures["bit_errors_phase_minus"], 16)
 
     def test_count_bit_order(self):
         # 13 read LSB first would be 352
@@ -103,14 +133,12 @@ class KnownAnswers(unittest.TestCase):
         # A factor of 2 in the bit period picks other edges and must show errors.
         timing = {"tstart": TSTART, "tbit": TBIT / 2, "tclk": TCLK, "vdd": VDD}
         write_run(self.folder, sent_bit, count_frame=1)
-        time, data, _, clock = burst_decide.read_wave(os.path.join(self.folder, "burst_wave.txt"))
+        time, data, _, clock, _ = burst_decide.read_wave(os.path.join(self.folder, "burst_wave.txt"))
         decided = burst_decide.decide(timing, [int(bit) for bit in BITS], time, data, clock)
         self.assertGreater(sum(int(sent) != got for sent, got in zip(BITS, decided)), 3)
 
-    def write_second_phase(self, decision):
-        other = tempfile.mkdtemp()
-        write_run(other, decision, tstop=18.5e-6)
-        os.replace(os.path.join(other, "burst_wave.txt"), os.path.join(self.folder, "burst_wave_phase.txt"))
+    def write_second_phase(self, decision, latch=clean_latch):
+        write_run(self.folder, decision, tstop=18.5e-6, latch=latch, name="burst_wave_phase.txt")
 
     def test_worst_phase_second(self):
         write_run(self.folder, sent_bit, count_frame=16)
@@ -118,7 +146,7 @@ class KnownAnswers(unittest.TestCase):
         code, figures = run_script(self.folder)
         self.assertEqual(code, 0)
         self.assertEqual(figures, {"bit_errors_phase_plus": 0, "bit_errors_phase_minus": 3,
-                                   "bit_errors": 3, "count_ones": 16})
+                                   "bit_errors": 3, "margin_mv": 50.0, "count_ones": 16})
 
     def test_worst_phase_first(self):
         write_run(self.folder, lambda time: 1 - sent_bit(time) if time < TSTART + 2 * TBIT else sent_bit(time),
@@ -127,7 +155,7 @@ class KnownAnswers(unittest.TestCase):
         code, figures = run_script(self.folder)
         self.assertEqual(code, 0)
         self.assertEqual(figures, {"bit_errors_phase_plus": 2, "bit_errors_phase_minus": 1,
-                                   "bit_errors": 2, "count_ones": 16})
+                                   "bit_errors": 2, "margin_mv": 50.0, "count_ones": 16})
 
     def test_garbled_second_phase_fails(self):
         write_run(self.folder, sent_bit, count_frame=16)
@@ -135,6 +163,77 @@ class KnownAnswers(unittest.TestCase):
         with open(os.path.join(self.folder, "burst_wave_phase.txt"), "a") as handle:
             handle.write("1.9e-05 0.0 1.9e-05\n")
         self.assertNotEqual(run_script(self.folder)[0], 0)
+
+    def test_known_margin_and_worst_bit(self):
+        write_run(self.folder, sent_bit, count_frame=16, latch=latch_with({5: 0.012}))
+        code, figures = run_script(self.folder)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["margin_mv"], 12.0, delta=0.05)
+        self.assertEqual(worst_line(self.folder), ["smallest margin at bit 5 of burst_wave.txt"])
+
+    def test_worst_margin_early(self):
+        write_run(self.folder, sent_bit, count_frame=16, latch=latch_with({2: 0.012, 13: 0.020}))
+        self.assertAlmostEqual(run_script(self.folder)[1]["margin_mv"], 12.0, delta=0.05)
+        self.assertEqual(worst_line(self.folder), ["smallest margin at bit 2 of burst_wave.txt"])
+
+    def test_worst_margin_late(self):
+        write_run(self.folder, sent_bit, count_frame=16, latch=latch_with({2: 0.020, 13: 0.012}))
+        self.assertAlmostEqual(run_script(self.folder)[1]["margin_mv"], 12.0, delta=0.05)
+        self.assertEqual(worst_line(self.folder), ["smallest margin at bit 13 of burst_wave.txt"])
+
+    def test_margin_at_the_decision_edge(self):
+        # Only the 40 ns around the edge nearest mid-bit carry 30 mV, the rest of each bit 5 mV.
+        def latch(time):
+            offset = (time - TSTART) % TBIT
+            near = abs(offset - TBIT / 2) < 20e-9
+            return (2 * sent_bit(time, latency=0) - 1) * (0.03 if near else 0.005)
+        write_run(self.folder, sent_bit, count_frame=16, latch=latch)
+        self.assertAlmostEqual(run_script(self.folder)[1]["margin_mv"], 30.0, delta=0.05)
+
+    def test_wrong_bit_margin_is_negative(self):
+        def decision(time):
+            bit = sent_bit(time)
+            return 1 - bit if abs(time - (TSTART + 7.5 * TBIT)) < 1e-9 else bit
+        write_run(self.folder, decision, count_frame=16, latch=latch_with({7: -0.008}))
+        figures = run_script(self.folder)[1]
+        self.assertEqual(figures["bit_errors"], 1)
+        self.assertAlmostEqual(figures["margin_mv"], -8.0, delta=0.05)
+
+    def test_worst_margin_in_second_phase(self):
+        write_run(self.folder, sent_bit, count_frame=16, latch=latch_with({4: 0.020}))
+        self.write_second_phase(sent_bit, latch=latch_with({9: 0.011}))
+        self.assertAlmostEqual(run_script(self.folder)[1]["margin_mv"], 11.0, delta=0.05)
+        self.assertEqual(worst_line(self.folder), ["smallest margin at bit 9 of burst_wave_phase.txt"])
+
+    def test_worst_margin_in_first_phase(self):
+        write_run(self.folder, sent_bit, count_frame=16, latch=latch_with({4: 0.011}))
+        self.write_second_phase(sent_bit, latch=latch_with({9: 0.020}))
+        self.assertAlmostEqual(run_script(self.folder)[1]["margin_mv"], 11.0, delta=0.05)
+        self.assertEqual(worst_line(self.folder), ["smallest margin at bit 4 of burst_wave.txt"])
+
+    def test_missing_latch_column_fails(self):
+        write_run(self.folder, sent_bit, count_frame=16)
+        path = os.path.join(self.folder, "burst_wave.txt")
+        with open(path) as handle:
+            kept = [" ".join(line.split()[:6]) + "\n" for line in handle]
+        with open(path, "w") as handle:
+            handle.writelines(kept)
+        code, figures = run_script(self.folder)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("margin_mv", figures)
+
+    def test_not_a_number_in_latch_column_fails(self):
+        write_run(self.folder, sent_bit, count_frame=16)
+        path = os.path.join(self.folder, "burst_wave.txt")
+        with open(path) as handle:
+            lines = handle.readlines()
+        words = lines[1250].split()
+        lines[1250] = " ".join(words[:7] + ["nan"]) + "\n"
+        with open(path, "w") as handle:
+            handle.writelines(lines)
+        code, figures = run_script(self.folder)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("margin_mv", figures)
 
     def test_missing_wave_fails(self):
         write_run(self.folder, sent_bit, count_frame=1)
