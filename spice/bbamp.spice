@@ -4,11 +4,15 @@
 * bias reference
 * Iref = (vdd - Vgs) / (Rref_top + Rref_tap), about 6 uA at tt. The tap lifts the
 * stage-1 input bias one tail headroom (about 0.2 V) above the mirror Vgs.
-XRref_top vdd vb_in vss rppd w=0.5u l=216u b=0     $ 110 k, same material as the loads so I RL tracks
-XRref_tap vb_in nbias vss rppd w=0.5u l=65u b=0     $ 33 k, 0.2 V tail headroom
+* Both are rhigh against the rppd loads, so I RL rises with temperature to make up for
+* the detector's 1/(n UT)^2 and the pairs' 1/(n UT). 143 k at 27 C is 166 k at -40 C
+* and 114 k at 125 C, and the tails carry 14, 24 and 36 uA at ss_cold, tt and ff, 1.08 V,
+* 125 C. I RL also follows the rppd to rhigh corner spread (0.88 at wcs, 1.2 at bcs).
+XRref_top vdd vb_in vss rhigh w=0.5u l=33.8u b=0     $ 110 k at 27 C
+XRref_tap vb_in nbias vss rhigh w=0.5u l=10.1u b=0     $ 33 k, 0.2 V tail headroom
 XMref nbias nbias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ long L for mirror accuracy
 XCvb vb_in vss cap_cmim w=36.5u l=36.5u     $ 2 pF, quiets the input bias node
-* The reference current moves 1.7 times as fast as vdd. Unfiltered, supply ripple
+* The reference current moves 1.3 times as fast as vdd. Unfiltered, supply ripple
 * moved both tails and, through mismatch, the difference at the latch.
 XRnb nbias nbias_f vss rhigh w=0.5u l=1000u b=0     $ 2.7 M, with Cnb a 12 kHz pole: 1 MHz ripple down 40 dB
 XCnb nbias_f vss cap_cmim w=58u l=58u     $ 5 pF
@@ -30,15 +34,16 @@ XMt1d tail1 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd
 XRL1p vdd bb1_p vss rppd w=1u l=126u b=0     $ 32 k, gm RL of 5.6 (15 dB)
 XRL1n vdd bb1_n vss rppd w=1u l=126u b=0
 
-* stage 2, limiting near 0.8 V pp differential
-XM2p bb_n bb1_p tail2 vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u    $ same as stage 1, nearly switched by 170 mV
-XM2n bb_p bb1_n tail2 vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* stage 2, limiting near 0.95 V pp differential
+* Its pair is twice stage 1 for gm/Id at 36 uA and 125 C. Its gate puts stage 1's pole at 20 MHz.
+XM2p bb_n bb1_p tail2 vss sg13_lv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XM2n bb_p bb1_n tail2 vss sg13_lv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XMt2a tail2 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ four Mref units, 24 uA
 XMt2b tail2 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMt2c tail2 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMt2d tail2 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRL2p vdd bb_p vss rppd w=1u l=80u b=0     $ 20.6 k, 26 uA x RL2 gives 0.8 V pp at 85 mV in
-XRL2n vdd bb_n vss rppd w=1u l=80u b=0
+XRL2p vdd bb_p vss rppd w=1u l=101u b=0     $ 26 k, the 24 uA tail fully switched gives 1.25 V pp
+XRL2n vdd bb_n vss rppd w=1u l=101u b=0
 
 * latch common mode, 0.6 vdd
 * Equal 40 k segments, two above and three below, so the ratio holds over process.
