@@ -145,6 +145,7 @@ echo "tstart $&tstart" > burst_params.txt
 echo "tbit $&tbit" >> burst_params.txt
 echo "tclk $&tclk" >> burst_params.txt
 echo "vdd $&vsupply" >> burst_params.txt
+echo "ripple $&ripple" >> burst_params.txt
 echo "readout_first $&readout_first" >> burst_params.txt
 echo "readout_period $&readout_period" >> burst_params.txt
 echo "bits 1010101010100101" >> burst_params.txt

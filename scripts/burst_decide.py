@@ -19,7 +19,7 @@ def read_params(path):
             if len(words) != 2:
                 raise BadRun(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
             params[words[0]] = words[1]
-    numbers = ("tstart", "tbit", "tclk", "vdd", "readout_first", "readout_period")
+    numbers = ("tstart", "tbit", "tclk", "vdd", "ripple", "readout_first", "readout_period")
     for name in numbers + ("bits",):
         if name not in params:
             raise BadRun(f"{path}: no {name}")
@@ -149,7 +149,12 @@ def main(folder):
     # phase of the largest positive residue at the latch input, the second at the largest
     # negative one.
     waves = [("burst_wave.txt", "bit_errors_phase_plus")]
-    if os.path.exists(os.path.join(folder, "burst_wave_phase.txt")):
+    second = os.path.exists(os.path.join(folder, "burst_wave_phase.txt"))
+    if timing["ripple"] > 0 and not second:
+        raise BadRun(f"{folder}: a ripple run without its burst at the second phase")
+    if timing["ripple"] <= 0 and second:
+        raise BadRun(f"{folder}: a second ripple phase in a run without ripple")
+    if second:
         waves.append(("burst_wave_phase.txt", "bit_errors_phase_minus"))
 
     per_phase = {}

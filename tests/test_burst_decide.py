@@ -33,14 +33,14 @@ def latch_with(volts):
 
 
 def write_run(folder, decision, count_frame=None, ready=18.5e-6, stop=1, tstop=TSTOP, bits=BITS, step=2e-9,
-              latch=clean_latch, name="burst_wave.txt"):
+              latch=clean_latch, name="burst_wave.txt", ripple=0):
     """decision(edge_time) gives the latch's bit after each clock edge, latch(time) lat_p - lat_n.
 
     tst_dout shows ready from the time ready, and each tester rise advances it by one
     bit, 600 ns late: the count MSB first, the stop bit, then 0.
     """
     with open(os.path.join(folder, "burst_params.txt"), "w") as handle:
-        handle.write(f"tstart {TSTART}\ntbit {TBIT}\ntclk {TCLK}\nvdd {VDD}\nbits {bits}\n"
+        handle.write(f"tstart {TSTART}\ntbit {TBIT}\ntclk {TCLK}\nvdd {VDD}\nripple {ripple}\nbits {bits}\n"
                      f"readout_first {READOUT_FIRST}\nreadout_period {READOUT_PERIOD}\n")
     edges = [index * TCLK for index in range(int(tstop / TCLK) + 1)]
     frame = []
@@ -138,7 +138,7 @@ class KnownAnswers(unittest.TestCase):
         self.assertGreater(sum(int(sent) != got for sent, got in zip(BITS, decided)), 3)
 
     def write_second_phase(self, decision, latch=clean_latch):
-        write_run(self.folder, decision, tstop=18.5e-6, latch=latch, name="burst_wave_phase.txt")
+        write_run(self.folder, decision, tstop=18.5e-6, latch=latch, name="burst_wave_phase.txt", ripple=0.1)
 
     def test_worst_phase_second(self):
         write_run(self.folder, sent_bit, count_frame=16)
@@ -234,6 +234,26 @@ class KnownAnswers(unittest.TestCase):
         code, figures = run_script(self.folder)
         self.assertNotEqual(code, 0)
         self.assertNotIn("margin_mv", figures)
+
+    def test_ripple_run_without_second_phase_fails(self):
+        write_run(self.folder, sent_bit, count_frame=16, ripple=0.1)
+        code, figures = run_script(self.folder)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("bit_errors_phase_minus", figures)
+
+    def test_second_phase_without_ripple_fails(self):
+        write_run(self.folder, sent_bit, count_frame=16)
+        write_run(self.folder, sent_bit, tstop=18.5e-6, name="burst_wave_phase.txt")
+        self.assertNotEqual(run_script(self.folder)[0], 0)
+
+    def test_missing_ripple_parameter_fails(self):
+        write_run(self.folder, sent_bit, count_frame=16)
+        path = os.path.join(self.folder, "burst_params.txt")
+        with open(path) as handle:
+            kept = [line for line in handle if not line.startswith("ripple")]
+        with open(path, "w") as handle:
+            handle.writelines(kept)
+        self.assertNotEqual(run_script(self.folder)[0], 0)
 
     def test_missing_wave_fails(self):
         write_run(self.folder, sent_bit, count_frame=1)
