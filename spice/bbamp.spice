@@ -6,7 +6,7 @@
 * stage-1 input bias one tail headroom (about 0.2 V) above the mirror Vgs.
 * Both are rhigh against the rppd loads, so I RL rises with temperature to make up for
 * the detector's 1/(n UT)^2 and the pairs' 1/(n UT). 143 k at 27 C is 166 k at -40 C
-* and 114 k at 125 C, and the tails carry 14, 24 and 36 uA at ss_cold, tt and ff, 1.08 V,
+* and 114 k at 125 C, and Iref is 3.4, 6.0 and 9.0 uA at ss_cold, tt and ff, 1.08 V,
 * 125 C. I RL also follows the rppd to rhigh corner spread (0.88 at wcs, 1.2 at bcs).
 XRref_top vdd vb_in vss rhigh w=0.5u l=33.8u b=0     $ 110 k at 27 C
 XRref_tap vb_in nbias vss rhigh w=0.5u l=10.1u b=0     $ 33 k, 0.2 V tail headroom
@@ -35,7 +35,8 @@ XRL1p vdd bb1_p vss rppd w=1u l=126u b=0     $ 32 k, gm RL of 5.6 (15 dB)
 XRL1n vdd bb1_n vss rppd w=1u l=126u b=0
 
 * stage 2, limiting near 0.95 V pp differential
-* Its pair is twice stage 1 for gm/Id at 36 uA and 125 C. Its gate puts stage 1's pole at 20 MHz.
+* Its pair is twice stage 1 for gm/Id when hot (16 per volt at ff, 1.08 V, 125 C). Its gate
+* puts stage 1's pole at 20 MHz.
 XM2p bb_n bb1_p tail2 vss sg13_lv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XM2n bb_p bb1_n tail2 vss sg13_lv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XMt2a tail2 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ four Mref units, 24 uA
