@@ -31,8 +31,8 @@ Xclk clk clk_src vdd_aux 0 sg13g2_buf_2
 Cclk clk 0 10f
 
 * stage-2 loads of bbamp, held quiet
-XRamp_p vdd_amp bb_p 0 rppd w=1u l=80u b=0     $ 20.6 k, as XRL2p
-XRamp_n vdd_amp bb_n 0 rppd w=1u l=80u b=0
+XRamp_p vdd_amp bb_p 0 rppd w=1u l=101u b=0     $ 26 k, as XRL2p
+XRamp_n vdd_amp bb_n 0 rppd w=1u l=101u b=0
 
 * ramp up, hold and ramp down, split evenly between the sides
 Vrp ramp_p cm_ramp PWL(0 {-span/4} {t_start} {-span/4} {t_start+t_ramp} {span/4} {t_down} {span/4} {t_stop} {-span/4})

@@ -32,9 +32,9 @@ Bench parameters
 Supply rejection of the baseband bias
 -------------------------------------
 
-With the detector fixed, the worst of 30 mismatch samples still gave 17.0 dB against the 20 dB limit. The baseband's reference current is (vdd - Vgs) / R, which moves 1.7 times as fast as vdd, and both tails mirrored it. Supply ripple therefore moved both tail currents, and the load and pair mismatch turned the common-mode swing into a difference at bb1 that stage 2 amplified. Fix: the tail mirrors take their gate through 2.7 Mohm of rhigh with 5 pF to vss, a 12 kHz pole that cuts 1 MHz ripple by 40 dB. The worst sample rose to 21.7 dB (``supply_rejection --samples 30`` at tt, schematic).
+With the detector fixed, the worst of 30 mismatch samples still gave 17.0 dB against the 20 dB limit. The baseband's reference current is (vdd - Vgs) / R, which moves 1.7 times as fast as vdd, and both tails mirrored it. Supply ripple therefore moved both tail currents, and the load and pair mismatch turned the common-mode swing into a difference at bb1 that stage 2 amplified. Fix: the tail mirrors take their gate through 3.2 Mohm of rhigh with 5 pF to vss, a 10 kHz pole that cuts 1 MHz ripple by 40 dB. The worst sample rose to 21.7 dB (``supply_rejection --samples 30`` at tt, schematic).
 
-The remaining path was the detector's tail. Its reference filter had its corner at 80 kHz, and the 3 um tail device let the tail's ripple move the tail current, which the pair's mismatch split unequally. A 12 kHz reference filter (2.7 Mohm, 5 pF) and a 6 um tail and mirror raised the worst sample to 25.5 dB, and the 3 mV signal-branch offset case at ss_cold from 23.5 to 25.7 dB (``detector_offset``). The detector outputs still move 0.9 of the supply ripple, so this margin is the first to recheck after layout.
+The remaining path was the detector's tail. Its reference filter had its corner at 80 kHz, and the 3 um tail device let the tail's ripple move the tail current, which the pair's mismatch split unequally. A 10 kHz reference filter (3.2 Mohm, 5 pF) and a 6 um tail and mirror raised the worst sample to 25.5 dB, and the 3 mV signal-branch offset case at ss_cold from 23.5 to 25.7 dB (``detector_offset``). The detector outputs still move 0.9 of the supply ripple, so this margin is the first to recheck after layout.
 
 Burst run time and integration method
 -------------------------------------

@@ -156,13 +156,36 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - The 5 pF DC block's bottom plate adds about 31 fF on the match's resonant node after extraction, which would move the resonance to about 834 MHz and cost about 1.4 dB of gain.
      - low
      - The off-core match is retuned on the extracted core at tt and its values recorded, with the return loss better than -10 dB at 868 MHz.
-     - ``gain`` prints ``s11_db`` on the extracted core (see the drawn-core rows of ``signoff/rfcore.toml`` and ``signoff/moswur.toml``).
+     - ``gain`` prints ``s11_db`` on the extracted core: with 91 nH and 0.30 pF, -24.3 dB at tt, -23.5 dB at ss_cold and -26.6 dB at ff_hot (``signoff run signoff/rfcore.toml``, extracted). Before the retune the extracted core gave -7.2 dB at tt.
    * - DR-30
      - The 64-clk time-out is 16 us, so a 50 kHz tester clock, which meets "under 1 MHz", has every command dropped.
      - low
      - Already handled by DR-20. The README states both ends: bits of a command at most 15.75 us apart, tst_clk at least 500 ns high and low.
      - Icarus cases at an 8.002 us period (slow end) and at 1 MHz with 450 ns high (fast end) in ``make controller-tests``.
+   * - DR-31
+     - The detector's weak-inversion law and the baseband gm fall with temperature, so the burst's smallest decision margin at ff, 1.08 V, 125 C was 21.0 mV, below that crossing's 25.2 mV 3-sigma latch offset plus the ripple residue.
+     - medium
+     - The burst prints ``margin_mv``. The baseband reference is rhigh against the rppd loads, so the bias rises with temperature, and stage 2 has a 32/1 pair with 26 kohm loads.
+     - Rows ``decision_margin`` (three corners) and ``decision_margin_hot_low`` (ff, 1.08 V, 125 C), both at least 36 mV. On the schematic the margin is 118.6, 71.1, 84.4 and 43.3 mV at tt, ss_cold, ff_hot and the crossing (``signoff sim signoff/moswur.toml burst``). Known-answer tests in ``tests/test_burst_decide.py``.
+   * - DR-32
+     - In bias mode vbias_f reaches the pad through about 0.8 Mohm, so a 100 kohm tester load reads 73 mV instead of 0.79 V and starves M1.
+     - medium
+     - Each mode states its tester load, and the load or the circuit makes the reading true within 1%.
+     - Not yet closed: the test-pad bench with the receiver behind the mux is not in the project yet (``testpad`` in ``signoff/pending``).
+   * - DR-33
+     - The vbias_f filter comment claimed a corner near 1 kHz, while about 816 kohm with 5.4 pF is near 36 kHz.
+     - low
+     - Every RC, gain and current comment of lna, tcbias, detector and bbamp recomputed from its sizes and from operating-point runs. Others were wrong too and are mended, among them the detector and baseband reference filters (3.2 Mohm with 5 pF, near 10 kHz, not 12 kHz) and the baseband reference's supply sensitivity (1.3, not 1.7 times vdd).
+     - Reading those block files against their sizes. The latch's comments were read but its timing claims were not rerun, and testmux was not reread.
+   * - DR-34
+     - ``make sim PIN=-45`` judged the ripple-phase rows at no ripple, where no such figure was printed, so it failed before any decided bit was shown.
+     - high
+     - With no ripple the decider prints both per-phase figures equal to the one burst's errors, and a ripple run without its second phase fails. The target prints every decided bit and then returns the worse status of signoff and the decider.
+     - ``.ci/run`` runs ``make sim PIN=-45`` on its clean clone. At -70 dBm the target prints the bits with 8 errors and fails.
 
 The findings DR-11 to DR-13 come from a second review, of the change to M1's bias, by a reviewer who saw only the specification and the revised plan. Its proposal for DR-11 (source degeneration) was adopted, and the moderate-inversion bias without degeneration was dropped.
 
 DR-14 and DR-15 come from a second reading of the plan against the specification, with nothing simulated. DR-16 to DR-25 come from a review of the new read-out by a reviewer who saw only the specification and the changed plan. Its last case, an opcode that repeats the read-out, was not adopted, because a tester that loses a frame can repeat the count command.
+
+
+DR-26 to DR-30 come from a fresh reading of the plan's sections on the drawn core, the model and the logic flow. DR-31 to DR-34 come from a review of the landed receiver with runs of its schematic.

@@ -14,7 +14,7 @@ XMref nbias nbias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8
 XCvb vb_in vss cap_cmim w=36.5u l=36.5u     $ 2 pF, quiets the input bias node
 * The reference current moves 1.3 times as fast as vdd. Unfiltered, supply ripple
 * moved both tails and, through mismatch, the difference at the latch.
-XRnb nbias nbias_f vss rhigh w=0.5u l=1000u b=0     $ 2.7 M, with Cnb a 12 kHz pole: 1 MHz ripple down 40 dB
+XRnb nbias nbias_f vss rhigh w=0.5u l=1000u b=0     $ 3.2 M, with Cnb a 10 kHz pole: 1 MHz ripple down 40 dB
 XCnb nbias_f vss cap_cmim w=58u l=58u     $ 5 pF
 
 * input coupling
