@@ -18,7 +18,7 @@ unit: $(UNIT_TESTS)
 
 # The decided bits are printed even when signoff finds a row missed, and the target then
 # fails with its status. The old runs are removed first, so that none is decided again.
-sim: cosim
+sim: cosim layout
 	@rm -rf build/sim; status=0; \
 	$(SIGNOFF) sim $(CONFIG) burst --corner $(CORNER) --at pin_dbm=$(PIN) --at ripple_vpp=0 --out build/sim || status=$$?; \
 	runs=0; for run in build/sim/spec/burst/*/; do \
