@@ -92,3 +92,13 @@ Probes into the drawn core through moswur
 -----------------------------------------
 
 With rfcore extracted, ``signoff`` maps a probe into the core where rfcore is instantiated in the deck itself (``v(xrf.xdet.gate_s)`` becomes ``v(xrf.xdet_gate_s)``), but leaves a probe through moswur (``v(xrx.xrf.xdet.gate_s)``) as written, and ngspice rejects it. The supply-rejection deck printed the detector gate ripple that way and gave no value at all. Fix: the rejection figures and the gate ripple are now two decks on one shared supply setup (``bench/supply_ac.spice``), so the rejection rows are judged on the extracted core. The gate ripple row stays pending as a fault of the tool, with the same bench on the schematic standing in (``make ripple-schematic``).
+
+Decision margin hot, rhigh reference alone
+------------------------------------------
+
+With both baseband reference resistors in rhigh and nothing else changed, the burst's decision margin at ff, 1.08 V, 125 C rose only from 21.0 to 30.8 mV, below the 34.4 mV that the latch offset and ripple residue there need (burst in a scratch configuration at that crossing, schematic). The pairs are in moderate inversion there (gm/Id of 13.6 and 14.8 per volt), so each stage's gain grows only about as the square root of its current. Scaling the reference for 1.25 times the current lost stage-1 gain at ff_hot (14.6 to 12.1 dB, bbamp block bench), because with an rhigh reference the headroom binds hot, not at ss_cold. A stage-1 pair twice as wide gained only 0.5 dB, because its gate divides the signal against the 2 pF input coupling. Fix: stage 2, which has no coupling capacitor in front of it, gets a 32/1 pair and 26 kohm loads, which gave 43.3 mV at the crossing (schematic) and 46.2 mV with the extracted core (``.ci/run``).
+
+make sim at no ripple
+---------------------
+
+``make sim PIN=-45`` stopped before printing any decided bit on a fresh clone, because ``signoff sim`` judged the two ripple-phase rows in a run without ripple, where the decider printed no per-phase figure (DR-34). Fix: with no ripple every phase is the same, so the decider prints both per-phase figures equal to the one burst's errors, and a ripple run without its second-phase burst fails. The target prints every decided bit first and then returns the worse status of signoff and the decider. After the core was drawn, the first CI run stopped at the same target because it did not build the layout, so ``sim`` now depends on ``layout``.

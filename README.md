@@ -1,14 +1,14 @@
 # MOSWUR
 
-MOSWUR is an 868 MHz on-off-keyed wake-up receiver macro for an SG13G2 microcontroller. It recovers a 1 Mb/s wake pattern at -45 dBm from a 50 ohm antenna port while the core sleeps, on a 1.08 to 1.32 V supply shared with the core. Every device is sg13_lv, and the circuit is hand-written SPICE on the IHP SG13G2 PDK.
+MOSWUR is an 868 MHz on-off-keyed wake-up receiver macro for an SG13G2 microcontroller. It recovers a 1 Mb/s wake pattern at -45 dBm from a 50 ohm antenna port while the core sleeps, on a 1.08 to 1.32 V supply shared with the core. Every device is sg13_lv, and the circuit is hand-written SPICE on the IHP SG13G2 PDK. The RF core (LNA, its bias and the detector) is drawn in Magic from the kit's generators, and the receiver's sign-off rows run on its extracted netlist.
 
-The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate bias comes from a divider of rhigh and rppd that runs from vdd to a diode-connected replica of M1, so the gate tracks M1's threshold and rises with temperature by what holds gm, and the gain stays flat from -40 to 125 C. A pseudo-differential square-law detector with a matched replica branch turns the carrier into a differential envelope, and supply ripple reaches both branches alike. A two-stage AC-coupled baseband amplifier drives a StrongARM latch clocked at 4 MHz, and the bit is the latch sample nearest mid-bit. A small SystemVerilog test controller on a three-wire tester port selects what the test pad shows and counts latch ones.
+The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate bias comes from a divider of rhigh and rppd that runs from vdd to a diode-connected replica of M1, so the gate tracks M1's threshold and rises with temperature by what holds gm, and the gain stays flat from -40 to 125 C. A pseudo-differential square-law detector with a matched replica branch turns the carrier into a differential envelope, and supply ripple reaches both branches alike. A two-stage AC-coupled baseband amplifier, whose bias reference is rhigh against rppd loads so that its gain rises with temperature, drives a StrongARM latch clocked at 4 MHz, and the bit is the latch sample nearest mid-bit. A small SystemVerilog test controller on a three-wire tester port selects what the test pad shows and counts latch ones.
 
 ## Block diagram
 
 ```
  antenna (50 ohm) ── L-match (off core, L with Q = 10) ── rf_in
- ┌─────────────────────────────── rfcore ─────────────────────────────────┐
+ ┌─────────────────────────── rfcore (drawn) ─────────────────────────────┐
  │ tcbias   vdd ─ rppd ─ rhigh ─┬─ rppd ─ MR (replica of one M1 finger)    │
  │                              └─ Rf/Cf ─ vbias_f ─ Riso ─┐               │
  │ lna      rf_in ─ Cdc (5 pF) ─ M1 gate, M1 degenerated in rppd            │
@@ -24,34 +24,48 @@ The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate 
 
 ## Results
 
-Figures are from the schematic with junction areas and estimated wire loads. None comes from an extracted layout or from the model yet. The figures of the sign-off benches (`burst`, `tester_readout`, `gain`, `gain_temp`, `supply_rejection`, `latch_offset`) come from the `signoff run signoff/moswur.toml` inside the `.ci/run` described below. Those marked * are corners that no row of that run asks for; they come from `signoff sim signoff/moswur.toml burst --corner ss_cold` and `--corner ff_hot` on the same circuit. The block figures (`lna_loading`, `detector`) come from `signoff sim bench/blocks.toml BENCH` at each corner.
+Every figure of the sign-off benches below comes from `signoff run signoff/moswur.toml` inside the `.ci/run` of 2026-12-23 on a clean clone, with rfcore extracted (capacitance only) and bbamp, latch, testmux and the kit cells simulated from their schematics with junction areas. signoff's table labels these rows "met on the schematic" because the other blocks are not drawn. None comes from the model yet.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| burst bit errors at -45 dBm | 0 | 0 | 0 | 0 | `burst`, schematic |
-| burst bit errors at -42 dBm, 100 mV 20 MHz ripple | 0 | 0 | 0 | 0 * | `burst`, schematic |
-| burst bit errors at -51 dBm (stretch) | 0 | 0 | 0 * | 0 * | `burst`, schematic |
-| supply current at -45 dBm | 500 uA | 285 uA | 176 uA * | 455 uA * | `burst`, schematic |
-| ones counted over 0xA5 | 12 to 20 | 16 | | | `burst`, schematic |
-| ones read by a tester polling at 71 kHz, 500 kHz, 909 kHz (own rows) | 16 | 16, 16, 16 | 16, 16, 16 | 16, 16, 16 | `tester_readout`, schematic |
-| gain, port to detector gate | 18 dB | 24.6 dB | 22.8 dB | 25.4 dB | `gain`, schematic |
-| gain variation, -40 to 125 C, worst supply | 1.5 dB | 0.39 dB | 0.32 dB | 0.71 dB | `gain_temp`, schematic |
-| supply rejection at 1 MHz | 20 dB | 39.3 dB | 40.1 dB | 34.0 dB | `supply_rejection`, schematic |
-| supply rejection, worst of 30 mismatch samples | 20 dB | 25.5 dB | | | `supply_rejection`, schematic |
-| latch offset, 3 sigma of 40 samples | 40 mV | 21.4 mV | | | `latch_offset`, schematic |
-| LNA output loading by the detector | | 0.72 dB | 0.77 dB | 0.68 dB | `lna_loading`, schematic |
-| return loss at the port | | -26.9 dB | -28.3 dB | -23.7 dB | `gain`, schematic |
-| detector current, step for a 20 mV carrier | | 48 uA, 4.7 mV | 35 uA, 7.1 mV | 63 uA, 2.9 mV | `detector`, schematic |
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| burst bit errors at -45 dBm | 0 | 0 | 0 | 0 |
+| burst bit errors at -42 dBm, 100 mV 20 MHz ripple, both worst phases | 0 | 0 | 0 | |
+| burst bit errors at -51 dBm (stretch) | 0 | 0 | | |
+| decision margin at -45 dBm | at least 36 mV | 124.4 mV | 74.5 mV | 90.3 mV |
+| decision margin at ff, 1.08 V, 125 C | at least 36 mV | | | 46.2 mV |
+| supply current at -45 dBm | 500 uA | 282.3 uA | | |
+| ones counted over 0xA5 | 12 to 20 | 16 | | |
+| ones read by a tester polling at 71 kHz, 500 kHz, 909 kHz | 16 | 16, 16, 16 | | |
+| gain, port to detector gate | 18 dB | 24.7 dB | 22.9 dB | 25.6 dB |
+| gain variation, -40 to 125 C, worst supply | 1.5 dB (stretch 0.8) | | | 0.68 dB at 1.32 V (0.21 dB at best) |
+| supply rejection at 1 MHz | 20 dB | 32.9 dB | 34.1 dB | 29.7 dB |
+| supply rejection, worst of 30 mismatch samples | 20 dB | 21.6 dB | | |
+| latch offset, 3 sigma of 40 samples | 40 mV | 21.4 mV | | |
 
-At the range crossings, slow transistors with fast resistors and capacitors (ss, 1.08 V, -40 C) and the reverse (ff, 1.32 V, 125 C), and at ff, 1.08 V, 125 C, the -45 dBm burst decides every bit and counts 16 ones, at 230, 349 and 295 uA (`signoff sim` of `burst` with these corners in a scratch configuration, schematic, run with the clock still drawn as a pulse before its edges were drawn in segments). Every block bench of `bench/blocks.toml` also runs at both crossings: the detector gives a 6.1 mV and 3.3 mV step for a 20 mV carrier, the baseband 27.4 and 25.7 dB, the latch decides in 1.4 and 0.7 ns, the detector with a 3 mV offset on one signal device rejects the supply by 30.3 and 33.4 dB (26.1 and 34.6 dB with it on both signal-branch devices), and the detector loads the LNA by 0.66 and 0.81 dB (schematic).
+The thinnest margin is the supply rejection in the worst mismatch sample, 1.6 dB above the limit. The wider stage-2 pair of the hot-margin mend cost about 2.4 dB there (23.1 dB against 25.5 dB on the schematic before it, `signoff sim signoff/moswur.toml supply_rejection --samples 30`). The same 30 samples run at ss_cold, which the specification does not ask for, reach 15.5 dB (`signoff sim ... supply_rejection --corner tt,ss_cold,ff_hot`, extracted rfcore), so this is the first figure to improve. The tt -45 dBm burst took 276 s of ngspice analysis, and the whole `.ci/run` took 19 min 40 s of wall time on 8 cores (91 min of CPU time).
 
-The ripple case runs the burst at the two ripple phases that give the largest positive and negative residue at the latch input (about +9 and -9 mV at tt and ss_cold). At ff, 1.08 V, 125 C the detector draws 45 uA and gives a 3.1 mV step for a 20 mV carrier (`detector` with that corner in a scratch configuration, schematic).
+The decision margin is the smallest latch-input difference on the correct side at the decision edges. Its limit of 36 mV covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (25.2 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, schematic) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
 
-`.ci/run` ran twice on clean clones on 2026-12-23, on 8 cores: before and after a review clean-up that changed only the controller testbench, the frame reader's structure and the docs. Both ended in `SIGNOFF OPEN` and gave the same figures. The tt -45 dBm burst took 259 s and 320 s of ngspice analysis time, both with 163,187 accepted and 37,605 rejected time points (printed by `rusage` in the run's log). The spec check of `signoff run` took 652 s and 765 s, and the whole of `.ci/run` took 13 min 7 s and 15 min 26 s of wall time (79 and 90 min of CPU time). The table's corner figures come from these runs. At ff_hot the ripple burst and the -51 dBm burst also decide every bit (`signoff sim signoff/moswur.toml burst --corner ff_hot`, schematic).
+On the drawn core the return loss is -24.3, -23.5 and -26.6 dB at tt, ss_cold and ff_hot with the off-core match retuned to 91 nH and 0.30 pF (`gain` in `signoff run signoff/rfcore.toml`, extracted). The block benches of `bench/blocks.toml` run on the schematic only, and their figures (detector current and step, LNA loading by the detector, baseband gain) are in doc/design_review.rst. The range crossings were run on the schematic before the core was drawn and the baseband changed, and have not been rerun since.
 
-With no carrier the baseband difference settles to zero and the latch decides a tie. In the noiseless schematic it then gives 1s: the tt -45 dBm burst's waveform shows data at 1 for the first 2 us and again from about 7 us after the last bit, while all 16 burst bits are right (`burst_wave.txt` of `signoff sim signoff/moswur.toml burst --corner tt`, schematic). On silicon, noise and the latch's offset will set the idle bits. The specification judges only the burst's bits, so no row covers the idle output.
+With no carrier the baseband difference settles to zero and the latch decides a tie. In the noiseless schematic it then gives 1s. On silicon, noise and the latch's offset will set the idle bits. The specification judges only the burst's bits, so no row covers the idle output.
 
-What is not built or not met yet is listed in `signoff/pending`, which CI prints.
+What is not built or not met yet is listed in `signoff/pending`, which CI prints. It includes the test pad's stated tester loads (DR-32) and the detector gate ripple row, which signoff cannot yet probe on the extracted core through moswur.
+
+## Drawn core
+
+rfcore is drawn by one Magic script (`layout/rfcore.tcl`), with every device from the kit's generators and every wire written out. A short KLayout step adds EXTBlock over the resistor bodies and nSD on rhigh, which Magic leaves out. The cell is 218.8 by 173.2 um (37,896 um2), and the cap_cmim plates take about 58% of it. The bottom row holds the DC block at rf_in, the degeneration bypass and the detector's filter and tail capacitors. The top row holds the bias filter capacitors, away from the RF path, and the devices sit between them.
+
+| Group | Placement |
+|---|---|
+| M1 and MR | one row: dummy, M1 (five 2 um fingers), MR, dummy, in a vss tap ring |
+| Rs and the replica's units | six equal rppd bars, ordered Rs5 Rs4 Rs Rs3 Rs2 Rs1 |
+| divider | Rcas1 Rtop1 Rbot Rtop2 Rcas2 in one row next to MR, so both materials and all three legs share one centroid |
+| detector quad | dummy, MS1 MR1 MR2 MS2, dummy, in its own tap ring, with Ccs and Ccr mirrored about its centre |
+| loads | RDn1 RDp1 RDp2 RDn2, with Cfp and Cfn on either side of the tail capacitor |
+| long rhigh and rppd | straight bars of at most 100 um in series, listed the same way in the schematic |
+
+`signoff run signoff/rfcore.toml` finds no DRC error in the kit's deck and an LVS match, and its one row, the gain on the extracted core, holds at the three corners. Its planted fault (`tests/faults/quad_drain_via.patch`, a drain via one strap too high in the quad) is caught by LVS. The receiver's own planted circuit fault (`tests/faults/tail_filter_to_vdd.patch`, the baseband tail filter returned to vdd) takes the worst mismatch sample of the supply rejection from 25.5 to -2.6 dB (schematic, before the hot-margin mend), and both faults were caught in the CI run above.
 
 ## Ports
 
@@ -86,6 +100,7 @@ Counting starts 5 clk after the clk edge that first samples the last opcode bit 
 | Path | Contents |
 |---|---|
 | spice/ | one block a file: lna, tcbias, detector, rfcore, bbamp, latch, testmux, moswur |
+| layout/ | Magic script that draws rfcore, and the KLayout step that adds the resistor layers Magic leaves out |
 | rtl/ | test controller, its d_cosim wrapper, Icarus testbench, tst_dout reader for decks |
 | bench/ | sign-off benches, the off-core match, the controller's d_cosim instance |
 | bench/blocks/ | block benches for design work (`bench/blocks.toml`) |
@@ -96,9 +111,9 @@ Counting starts 5 clk after the clk edge that first samples the last opcode bit 
 
 ## Running
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, because the items in `signoff/pending` are not built yet.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout with its Python module, netgen, Python 3, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, because the items in `signoff/pending` are not built yet.
 
-On a fresh machine, this decides the -45 dBm burst at tt and prints each decided bit against the sent one:
+On a fresh machine, this draws the core and decides the -45 dBm burst at tt, at 1.2 V and (for the hot low-supply margin row) at 1.08 V, and prints each decided bit against the sent one with its margin:
 
     make sim PIN=-45
 
@@ -106,4 +121,4 @@ and this installs what CI needs and passes the tests, which end in `signoff run`
 
     .ci/run
 
-`make test` is the test command that `.ci/run` calls. `make corners` runs the main benches at the three corners, and `make mc` the fixed-seed mismatch runs of the short benches.
+`make layout pex` draws rfcore into build/layout/rfcore.gds and writes its capacitance-only extraction to build/extracted/rfcore.spice. `make test` is the test command that `.ci/run` calls. `make corners` runs the main benches at the three corners, and `make mc` the fixed-seed mismatch runs of the short benches.
