@@ -1,0 +1,329 @@
+// Real-number model of the MOSWUR receiver. The carrier's incident amplitude takes the
+// LNA gain at the run's temperature, the detector turns it into k A^2 behind its output
+// pole, and two baseband stages with their 30 kHz couplings and stage 2's limiting curve
+// bring it to the latch, which decides on each clk rise against its offset and noise.
+// Every coefficient comes from a parameter file that the model bench writes from block
+// simulations at the same corner, and the real test controller sits behind the latch.
+`timescale 1ns / 1ps
+
+module moswur_model #(
+  parameter real STEP_NS = 1.0
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic rf_on,
+  input  logic rest,
+  input  real  pin_dbm,
+  input  logic tst_clk,
+  input  logic tst_din,
+  output logic data,
+  output logic sel_bias,
+  output logic sel_bb,
+  output logic tst_dout,
+  output real  bb1_diff,
+  output real  lat_diff,
+  output real  test_pad,
+  output logic test_pad_driven
+);
+
+  localparam real PI = 3.14159265358979;
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real PORT_OHMS = 50.0;
+  localparam int GAIN_POINTS = 7;
+  localparam int LIMIT_POINTS = 6;
+
+  // Parameters
+  real temp_c;
+  real gain_temp_c [GAIN_POINTS];
+  real gain_db [GAIN_POINTS];
+  real det_k;
+  real det_pole_hz;
+  real bb1_gain;
+  real bb1_low_hz;
+  real bb1_pole_hz;
+  real bb2_pole_hz;
+  real lat_low_hz;
+  real limit_in [LIMIT_POINTS];
+  real limit_out [LIMIT_POINTS];
+  real latch_offset;
+  real latch_cap;
+  real noise_bb1_rms;
+  real noise_bb1_corner_hz;
+  real vbias_f;
+  real bb_p_dc;
+  int noise_on;
+  int seed;
+
+  // Parameter file: one "name value" pair a line, tables as name_0 to name_N, and lines
+  // starting with # as comments
+  localparam real UNSET = -1.0e300;
+  logic [63:0] random_state;
+
+  // Names are held as vectors, which every simulator reads with %s and compares.
+  typedef logic [8*32-1:0] name_t;
+
+  function automatic name_t indexed(input string stem, input int i);
+    name_t text;
+    $sformat(text, "%s_%0d", stem, i);
+    return text;
+  endfunction
+
+  localparam int LINE_CHARS = 120;
+
+  // First printing character of a line read by $fgets, which fills from the right
+  function automatic logic [7:0] first_char(input logic [8*LINE_CHARS-1:0] text);
+    for (int i = LINE_CHARS - 1; i >= 0; i--)
+      if (text[8*i +: 8] != 8'h00 && text[8*i +: 8] != " ") return text[8*i +: 8];
+    return 8'h00;
+  endfunction
+
+  task automatic take(input name_t name, input real value);
+    bit known;
+    known = 1'b1;
+    case (name)
+      "temp_c": temp_c = value;
+      "det_k": det_k = value;
+      "det_pole_hz": det_pole_hz = value;
+      "bb1_gain": bb1_gain = value;
+      "bb1_low_hz": bb1_low_hz = value;
+      "bb1_pole_hz": bb1_pole_hz = value;
+      "bb2_pole_hz": bb2_pole_hz = value;
+      "lat_low_hz": lat_low_hz = value;
+      "latch_offset": latch_offset = value;
+      "latch_cap": latch_cap = value;
+      "noise_bb1_rms": noise_bb1_rms = value;
+      "noise_bb1_corner_hz": noise_bb1_corner_hz = value;
+      "vbias_f": vbias_f = value;
+      "bb_p_dc": bb_p_dc = value;
+      default: begin
+        known = 1'b0;
+        for (int i = 0; i < GAIN_POINTS; i++) begin
+          if (name == indexed("gain_temp_c", i)) begin gain_temp_c[i] = value; known = 1'b1; end
+          if (name == indexed("gain_db", i)) begin gain_db[i] = value; known = 1'b1; end
+        end
+        for (int i = 0; i < LIMIT_POINTS; i++) begin
+          if (name == indexed("limit_in", i)) begin limit_in[i] = value; known = 1'b1; end
+          if (name == indexed("limit_out", i)) begin limit_out[i] = value; known = 1'b1; end
+        end
+      end
+    endcase
+    if (!known) $fatal(1, "model: unknown parameter %0s", name);
+  endtask
+
+  task automatic require(input real value, input string name);
+    if (value == UNSET) $fatal(1, "model: parameter %s missing", name);
+  endtask
+
+  task automatic read_params(input string path);
+    int fd, got, line;
+    logic [8*LINE_CHARS-1:0] text;
+    name_t name, rest_of_line;
+    real value;
+    temp_c = UNSET; det_k = UNSET; det_pole_hz = UNSET; bb1_gain = UNSET;
+    bb1_low_hz = UNSET; bb1_pole_hz = UNSET; bb2_pole_hz = UNSET; lat_low_hz = UNSET;
+    latch_offset = UNSET; latch_cap = UNSET; noise_bb1_rms = UNSET;
+    noise_bb1_corner_hz = UNSET; vbias_f = UNSET; bb_p_dc = UNSET;
+    for (int i = 0; i < GAIN_POINTS; i++) begin gain_temp_c[i] = UNSET; gain_db[i] = UNSET; end
+    for (int i = 0; i < LIMIT_POINTS; i++) begin limit_in[i] = UNSET; limit_out[i] = UNSET; end
+
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "model: cannot open %s", path);
+    line = 0;
+    while ($fgets(text, fd)) begin
+      line++;
+      if (text[7:0] == 8'h0a) text = text >> 8;
+      if (first_char(text) == 8'h00 || first_char(text) == "#") continue;
+      got = $sscanf(text, "%s %f%s", name, value, rest_of_line);
+      if (got != 2) $fatal(1, "model: %s line %0d is not a name and a number", path, line);
+      take(name, value);
+    end
+    $fclose(fd);
+
+    for (int i = 0; i < GAIN_POINTS; i++) begin
+      require(gain_temp_c[i], $sformatf("gain_temp_c_%0d", i));
+      require(gain_db[i], $sformatf("gain_db_%0d", i));
+    end
+    for (int i = 0; i < LIMIT_POINTS; i++) begin
+      require(limit_in[i], $sformatf("limit_in_%0d", i));
+      require(limit_out[i], $sformatf("limit_out_%0d", i));
+    end
+    require(temp_c, "temp_c");
+    require(det_k, "det_k");
+    require(det_pole_hz, "det_pole_hz");
+    require(bb1_gain, "bb1_gain");
+    require(bb1_low_hz, "bb1_low_hz");
+    require(bb1_pole_hz, "bb1_pole_hz");
+    require(bb2_pole_hz, "bb2_pole_hz");
+    require(lat_low_hz, "lat_low_hz");
+    require(latch_offset, "latch_offset");
+    require(latch_cap, "latch_cap");
+    require(noise_bb1_rms, "noise_bb1_rms");
+    require(noise_bb1_corner_hz, "noise_bb1_corner_hz");
+    require(vbias_f, "vbias_f");
+    require(bb_p_dc, "bb_p_dc");
+
+    if (limit_in[0] <= 0.0) $fatal(1, "model: limit_in_0 must be above zero");
+    for (int i = 1; i < LIMIT_POINTS; i++)
+      if (!(limit_in[i] > limit_in[i-1])) $fatal(1, "model: limit_in must rise");
+    for (int i = 1; i < GAIN_POINTS; i++)
+      if (!(gain_temp_c[i] > gain_temp_c[i-1])) $fatal(1, "model: gain_temp_c must rise");
+  endtask
+
+  initial begin
+    string path;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "model: no +params=FILE");
+    read_params(path);
+    noise_on = $test$plusargs("noise") ? 1 : 0;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    random_state = {32'h9e3779b9, seed[31:0]};
+    if (seed == 0) random_state = 64'h1;
+  end
+
+  // Seeded Gaussian source
+  // Our own xorshift and Box-Muller, so the sequence is the same in every simulator.
+
+  function automatic real uniform();
+    random_state ^= random_state << 13;
+    random_state ^= random_state >> 7;
+    random_state ^= random_state << 17;
+    return (real'(random_state[63:11]) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real gaussian();
+    real u1, u2;
+    u1 = uniform();
+    u2 = uniform();
+    return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+  endfunction
+
+  // Equations
+  function automatic real incident_amplitude(input real dbm);
+    return $sqrt(2.0 * PORT_OHMS * 1.0e-3 * 10.0 ** (dbm / 10.0));
+  endfunction
+
+  function automatic real lna_gain(input real celsius);
+    real weight;
+    if (celsius <= gain_temp_c[0]) return 10.0 ** (gain_db[0] / 20.0);
+    for (int i = 1; i < GAIN_POINTS; i++)
+      if (celsius <= gain_temp_c[i]) begin
+        weight = (celsius - gain_temp_c[i-1]) / (gain_temp_c[i] - gain_temp_c[i-1]);
+        return 10.0 ** ((gain_db[i-1] + weight * (gain_db[i] - gain_db[i-1])) / 20.0);
+      end
+    return 10.0 ** (gain_db[GAIN_POINTS-1] / 20.0);
+  endfunction
+
+  function automatic real square_law(input real amplitude);
+    return det_k * amplitude * amplitude;
+  endfunction
+
+  // Stage 2 limiting, odd about zero and flat past the last point
+  function automatic real limiting(input real x);
+    real magnitude, y, weight;
+    magnitude = x < 0.0 ? -x : x;
+    y = limit_out[LIMIT_POINTS-1];
+    if (magnitude < limit_in[0])
+      y = magnitude * limit_out[0] / limit_in[0];
+    else
+      for (int i = 1; i < LIMIT_POINTS; i++)
+        if (magnitude < limit_in[i]) begin
+          weight = (magnitude - limit_in[i-1]) / (limit_in[i] - limit_in[i-1]);
+          y = limit_out[i-1] + weight * (limit_out[i] - limit_out[i-1]);
+          break;
+        end
+    return x < 0.0 ? -y : y;
+  endfunction
+
+  // One first-order step toward a target, exact for a held input
+  function automatic real pole_step(input real state, input real target, input real hz);
+    return state + (target - state) * (1.0 - $exp(-2.0 * PI * hz * STEP_NS * 1.0e-9));
+  endfunction
+
+  // Input-referred noise of the latch, kT/C on each integrating side
+  function automatic real latch_noise_rms();
+    return $sqrt(2.0 * BOLTZMANN * (temp_c + 273.15) / latch_cap);
+  endfunction
+
+  // Signal chain
+  real det_diff;
+  real bb1_coupled;
+  real bb1_clean;
+  real bb1_noise;
+  real bb_diff;
+  real lat_coupled;
+  real noise_step;
+
+  initial begin
+    det_diff = 0.0;
+    bb1_coupled = 0.0;
+    bb1_clean = 0.0;
+    bb1_noise = 0.0;
+    bb_diff = 0.0;
+    lat_coupled = 0.0;
+  end
+
+  // rest returns every filter to its idle state at once, as a long pause would, so a
+  // bench can start each burst of a sweep from rest.
+  always #(STEP_NS) begin
+    real gate_amplitude, coupled_in;
+
+    if (rest) begin
+      det_diff = 0.0;
+      bb1_coupled = 0.0;
+      bb1_clean = 0.0;
+      bb1_noise = 0.0;
+      bb_diff = 0.0;
+      lat_coupled = 0.0;
+    end
+
+    gate_amplitude = rf_on ? incident_amplitude(pin_dbm) * lna_gain(temp_c) : 0.0;
+    det_diff = pole_step(det_diff, square_law(gate_amplitude), det_pole_hz);
+
+    // 30 kHz input coupling, then stage 1 and its pole
+    bb1_coupled = pole_step(bb1_coupled, det_diff, bb1_low_hz);
+    coupled_in = det_diff - bb1_coupled;
+    bb1_clean = pole_step(bb1_clean, bb1_gain * coupled_in, bb1_pole_hz);
+
+    // Noise at bb1 as a first-order process of the .noise rms and corner
+    if (noise_on) begin
+      noise_step = $exp(-2.0 * PI * noise_bb1_corner_hz * STEP_NS * 1.0e-9);
+      bb1_noise = noise_step * bb1_noise
+                + $sqrt(1.0 - noise_step * noise_step) * noise_bb1_rms * gaussian();
+    end
+    bb1_diff = bb1_clean + bb1_noise;
+
+    // stage 2 and the 30 kHz latch coupling
+    bb_diff = pole_step(bb_diff, limiting(bb1_diff), bb2_pole_hz);
+    lat_coupled = pole_step(lat_coupled, bb_diff, lat_low_hz);
+    lat_diff = bb_diff - lat_coupled;
+  end
+
+  // Latch, decided on each clk rise
+  always @(posedge clk) begin : latch_decision
+    real decision;
+    decision = lat_diff + latch_offset;
+    if (noise_on) decision += latch_noise_rms() * gaussian();
+    data <= decision > 0.0;
+  end
+
+  initial data = 1'b0;
+
+  // Test pad
+  always @* begin
+    test_pad_driven = sel_bias || sel_bb;
+    if (sel_bias) test_pad = vbias_f;
+    else if (sel_bb) test_pad = bb_p_dc + bb_diff / 2.0;
+    else test_pad = 0.0;
+  end
+
+  test_controller controller (
+    .clk(clk),
+    .rst_n(rst_n),
+    .data(data),
+    .tst_clk(tst_clk),
+    .tst_din(tst_din),
+    .sel_bias(sel_bias),
+    .sel_bb(sel_bb),
+    .tst_dout(tst_dout)
+  );
+
+endmodule
