@@ -1,5 +1,5 @@
 // Real-number model of the MOSWUR receiver. The carrier's incident amplitude takes the
-// LNA gain at the run's temperature, the detector turns it into k A^2 behind its output
+// LNA gain at the run's temperature, the detector turns it into about k A^2 behind its output
 // pole, and two baseband stages with their 30 kHz couplings and stage 2's limiting curve
 // bring it to the latch, which decides on each clk rise against its offset and noise.
 // Every coefficient comes from a parameter file that the model bench writes from block
@@ -31,12 +31,14 @@ module moswur_model #(
   localparam real PORT_OHMS = 50.0;
   localparam int GAIN_POINTS = 7;
   localparam int LIMIT_POINTS = 6;
+  localparam int DET_POINTS = 5;
 
   // Parameters
   real temp_c;
   real gain_temp_c [GAIN_POINTS];
   real gain_db [GAIN_POINTS];
-  real det_k;
+  real det_amp [DET_POINTS];
+  real det_out [DET_POINTS];
   real det_pole_hz;
   real bb1_gain;
   real bb1_low_hz;
@@ -59,54 +61,83 @@ module moswur_model #(
   localparam real UNSET = -1.0e300;
   logic [63:0] random_state;
 
-  // Names are held as vectors, which every simulator reads with %s and compares.
-  typedef logic [8*32-1:0] name_t;
-
-  function automatic name_t indexed(input string stem, input int i);
-    name_t text;
-    $sformat(text, "%s_%0d", stem, i);
-    return text;
+  // A number is a sign, digits with at most one point, and an optional signed exponent.
+  function automatic bit is_number(input string text);
+    int i, digits;
+    bit point;
+    i = 0;
+    digits = 0;
+    point = 1'b0;
+    if (i < text.len() && (text[i] == "-" || text[i] == "+")) i++;
+    for (; i < text.len(); i++)
+      if (text[i] >= "0" && text[i] <= "9") digits++;
+      else if (text[i] == "." && !point) point = 1'b1;
+      else break;
+    if (digits == 0) return 1'b0;
+    if (i == text.len()) return 1'b1;
+    if (text[i] != "e" && text[i] != "E") return 1'b0;
+    i++;
+    if (i < text.len() && (text[i] == "-" || text[i] == "+")) i++;
+    if (i == text.len()) return 1'b0;
+    for (; i < text.len(); i++)
+      if (text[i] < "0" || text[i] > "9") return 1'b0;
+    return 1'b1;
   endfunction
 
-  localparam int LINE_CHARS = 120;
+  // Whitespace-separated words of one line
+  task automatic split(input string line, output int count, output string first,
+                       output string second);
+    int start;
+    string word;
+    count = 0;
+    start = -1;
+    first = "";
+    second = "";
+    for (int i = 0; i <= line.len(); i++) begin
+      if (i < line.len() && line[i] != " " && line[i] != 8'd9 && line[i] != 8'd10
+          && line[i] != 8'd13) begin
+        if (start < 0) start = i;
+      end else if (start >= 0) begin
+        word = line.substr(start, i - 1);
+        if (count == 0) first = word;
+        if (count == 1) second = word;
+        count++;
+        start = -1;
+      end
+    end
+  endtask
 
-  // First printing character of a line read by $fgets, which fills from the right
-  function automatic logic [7:0] first_char(input logic [8*LINE_CHARS-1:0] text);
-    for (int i = LINE_CHARS - 1; i >= 0; i--)
-      if (text[8*i +: 8] != 8'h00 && text[8*i +: 8] != " ") return text[8*i +: 8];
-    return 8'h00;
-  endfunction
-
-  task automatic take(input name_t name, input real value);
+  task automatic take(input string name, input real value);
     bit known;
     known = 1'b1;
-    case (name)
-      "temp_c": temp_c = value;
-      "det_k": det_k = value;
-      "det_pole_hz": det_pole_hz = value;
-      "bb1_gain": bb1_gain = value;
-      "bb1_low_hz": bb1_low_hz = value;
-      "bb1_pole_hz": bb1_pole_hz = value;
-      "bb2_pole_hz": bb2_pole_hz = value;
-      "lat_low_hz": lat_low_hz = value;
-      "latch_offset": latch_offset = value;
-      "latch_cap": latch_cap = value;
-      "noise_bb1_rms": noise_bb1_rms = value;
-      "noise_bb1_corner_hz": noise_bb1_corner_hz = value;
-      "vbias_f": vbias_f = value;
-      "bb_p_dc": bb_p_dc = value;
-      default: begin
-        known = 1'b0;
-        for (int i = 0; i < GAIN_POINTS; i++) begin
-          if (name == indexed("gain_temp_c", i)) begin gain_temp_c[i] = value; known = 1'b1; end
-          if (name == indexed("gain_db", i)) begin gain_db[i] = value; known = 1'b1; end
-        end
-        for (int i = 0; i < LIMIT_POINTS; i++) begin
-          if (name == indexed("limit_in", i)) begin limit_in[i] = value; known = 1'b1; end
-          if (name == indexed("limit_out", i)) begin limit_out[i] = value; known = 1'b1; end
-        end
+    if (name == "temp_c") temp_c = value;
+    else if (name == "det_pole_hz") det_pole_hz = value;
+    else if (name == "bb1_gain") bb1_gain = value;
+    else if (name == "bb1_low_hz") bb1_low_hz = value;
+    else if (name == "bb1_pole_hz") bb1_pole_hz = value;
+    else if (name == "bb2_pole_hz") bb2_pole_hz = value;
+    else if (name == "lat_low_hz") lat_low_hz = value;
+    else if (name == "latch_offset") latch_offset = value;
+    else if (name == "latch_cap") latch_cap = value;
+    else if (name == "noise_bb1_rms") noise_bb1_rms = value;
+    else if (name == "noise_bb1_corner_hz") noise_bb1_corner_hz = value;
+    else if (name == "vbias_f") vbias_f = value;
+    else if (name == "bb_p_dc") bb_p_dc = value;
+    else begin
+      known = 1'b0;
+      for (int i = 0; i < GAIN_POINTS; i++) begin
+        if (name == $sformatf("gain_temp_c_%0d", i)) begin gain_temp_c[i] = value; known = 1'b1; end
+        if (name == $sformatf("gain_db_%0d", i)) begin gain_db[i] = value; known = 1'b1; end
       end
-    endcase
+      for (int i = 0; i < DET_POINTS; i++) begin
+        if (name == $sformatf("det_amp_%0d", i)) begin det_amp[i] = value; known = 1'b1; end
+        if (name == $sformatf("det_out_%0d", i)) begin det_out[i] = value; known = 1'b1; end
+      end
+      for (int i = 0; i < LIMIT_POINTS; i++) begin
+        if (name == $sformatf("limit_in_%0d", i)) begin limit_in[i] = value; known = 1'b1; end
+        if (name == $sformatf("limit_out_%0d", i)) begin limit_out[i] = value; known = 1'b1; end
+      end
+    end
     if (!known) $fatal(1, "model: unknown parameter %0s", name);
   endtask
 
@@ -115,27 +146,27 @@ module moswur_model #(
   endtask
 
   task automatic read_params(input string path);
-    int fd, got, line;
-    logic [8*LINE_CHARS-1:0] text;
-    name_t name, rest_of_line;
-    real value;
-    temp_c = UNSET; det_k = UNSET; det_pole_hz = UNSET; bb1_gain = UNSET;
+    int fd, line, words;
+    string text, name, number;
+    temp_c = UNSET; det_pole_hz = UNSET; bb1_gain = UNSET;
     bb1_low_hz = UNSET; bb1_pole_hz = UNSET; bb2_pole_hz = UNSET; lat_low_hz = UNSET;
     latch_offset = UNSET; latch_cap = UNSET; noise_bb1_rms = UNSET;
     noise_bb1_corner_hz = UNSET; vbias_f = UNSET; bb_p_dc = UNSET;
     for (int i = 0; i < GAIN_POINTS; i++) begin gain_temp_c[i] = UNSET; gain_db[i] = UNSET; end
     for (int i = 0; i < LIMIT_POINTS; i++) begin limit_in[i] = UNSET; limit_out[i] = UNSET; end
+    for (int i = 0; i < DET_POINTS; i++) begin det_amp[i] = UNSET; det_out[i] = UNSET; end
 
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: cannot open %s", path);
     line = 0;
     while ($fgets(text, fd)) begin
       line++;
-      if (text[7:0] == 8'h0a) text = text >> 8;
-      if (first_char(text) == 8'h00 || first_char(text) == "#") continue;
-      got = $sscanf(text, "%s %f%s", name, value, rest_of_line);
-      if (got != 2) $fatal(1, "model: %s line %0d is not a name and a number", path, line);
-      take(name, value);
+      split(text, words, name, number);
+      if (words == 0 || name[0] == "#") continue;
+      if (words != 2 || !is_number(number))
+        $fatal(1, "model: %s line %0d is not a name and a number (%0d words, %s)", path, line,
+               words, number);
+      take(name, number.atoreal());
     end
     $fclose(fd);
 
@@ -148,7 +179,10 @@ module moswur_model #(
       require(limit_out[i], $sformatf("limit_out_%0d", i));
     end
     require(temp_c, "temp_c");
-    require(det_k, "det_k");
+    for (int i = 0; i < DET_POINTS; i++) begin
+      require(det_amp[i], $sformatf("det_amp_%0d", i));
+      require(det_out[i], $sformatf("det_out_%0d", i));
+    end
     require(det_pole_hz, "det_pole_hz");
     require(bb1_gain, "bb1_gain");
     require(bb1_low_hz, "bb1_low_hz");
@@ -162,6 +196,9 @@ module moswur_model #(
     require(vbias_f, "vbias_f");
     require(bb_p_dc, "bb_p_dc");
 
+    for (int i = 0; i < DET_POINTS; i++)
+      if (!(det_amp[i] > 0.0) || !(det_out[i] > 0.0) || (i > 0 && !(det_amp[i] > det_amp[i-1])))
+        $fatal(1, "model: the detector table must be positive and rise");
     if (limit_in[0] <= 0.0) $fatal(1, "model: limit_in_0 must be above zero");
     for (int i = 1; i < LIMIT_POINTS; i++)
       if (!(limit_in[i] > limit_in[i-1])) $fatal(1, "model: limit_in must rise");
@@ -212,8 +249,17 @@ module moswur_model #(
     return 10.0 ** (gain_db[GAIN_POINTS-1] / 20.0);
   endfunction
 
-  function automatic real square_law(input real amplitude);
-    return det_k * amplitude * amplitude;
+  // Detector law: k A^2 below the first measured level, and a power law between the
+  // measured levels, so the mild expansion of weak inversion at large A is kept.
+  function automatic real detector_law(input real amplitude);
+    real slope;
+    int i;
+    if (amplitude <= 0.0) return 0.0;
+    if (amplitude <= det_amp[0]) return det_out[0] * (amplitude / det_amp[0]) ** 2;
+    for (i = 1; i < DET_POINTS - 1; i++)
+      if (amplitude <= det_amp[i]) break;
+    slope = $ln(det_out[i] / det_out[i-1]) / $ln(det_amp[i] / det_amp[i-1]);
+    return det_out[i-1] * (amplitude / det_amp[i-1]) ** slope;
   endfunction
 
   // Stage 2 limiting, odd about zero and flat past the last point
@@ -276,7 +322,7 @@ module moswur_model #(
     end
 
     gate_amplitude = rf_on ? incident_amplitude(pin_dbm) * lna_gain(temp_c) : 0.0;
-    det_diff = pole_step(det_diff, square_law(gate_amplitude), det_pole_hz);
+    det_diff = pole_step(det_diff, detector_law(gate_amplitude), det_pole_hz);
 
     // 30 kHz input coupling, then stage 1 and its pole
     bb1_coupled = pole_step(bb1_coupled, det_diff, bb1_low_hz);
