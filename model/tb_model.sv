@@ -103,7 +103,8 @@ module tb_model;
         command(window == 256 ? 3'b101 : 3'b100);
         read_count(count, good);
         if (!good) $fatal(1, "model bench: no complete count frame");
-        $display("%s = %0d", name, count);
+        if (window == 256) expect_range(name, count, 104, 152);
+        else expect_range(name, count, 12, 20);
       end
     join_any
     disable fork;
@@ -141,21 +142,32 @@ module tb_model;
     end
   endtask
 
-  // Tester modes as make tester runs them
+  // Tester modes as make tester runs them, each checked against what the mode must show
+  task automatic expect_range(input string name, input int count, input int low, input int high);
+    int margin;
+    margin = count - low < high - count ? count - low : high - count;
+    $display("%s = %0d (expected %0d to %0d, margin %0d)", name, count, low, high, margin);
+    if (margin < 0) $fatal(1, "model bench: %s out of range", name);
+  endtask
+
   task automatic run_tester(input word_t mode);
-    int count;
-    bit good;
+    logic want_bias, want_bb;
     #(FIRST_BIT);
     if (mode == "normal" || mode == "bias" || mode == "baseband") begin
+      want_bias = mode == "bias";
+      want_bb = mode == "baseband";
       fork
         forever send_bits(64'hA5, 8);
         begin
-          command(mode == "bias" ? 3'b001 : mode == "baseband" ? 3'b010 : 3'b000);
+          command({1'b0, want_bb, want_bias});
           #(4 * BIT);
-          $display("mode %0s sel_bias %b sel_bb %b pad_driven %b", mode, sel_bias, sel_bb,
+          $display("mode %0s: sel_bias %b sel_bb %b, test pad driven %b", mode, sel_bias, sel_bb,
                    test_pad_driven);
+          if (sel_bias !== want_bias || sel_bb !== want_bb
+              || test_pad_driven !== (want_bias || want_bb))
+            $fatal(1, "model bench: mode %0s not selected", mode);
           for (int k = 0; k < 8; k++) begin
-            $display("test_pad_v %.4f", test_pad);
+            if (test_pad_driven) $display("test_pad_v %.4f", test_pad);
             #(BIT);
           end
         end

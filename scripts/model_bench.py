@@ -125,7 +125,8 @@ let vbias_f_v = v(vbias_f)
 let bb_p_dc_v = v(bb_p)
 let det_p_dc_v = v(det_p)
 let det_n_dc_v = v(det_n)
-print vbias_f_v bb_p_dc_v det_p_dc_v det_n_dc_v
+let latch_bias_v = v(lat_p) - v(lat_n)
+print vbias_f_v bb_p_dc_v det_p_dc_v det_n_dc_v latch_bias_v
 .endc
 .end
 """
@@ -134,7 +135,7 @@ print vbias_f_v bb_p_dc_v det_p_dc_v det_n_dc_v
     if len(gains) != len(GAIN_TEMPS):
         raise BenchError(f"gain at {len(gains)} temperatures, {len(GAIN_TEMPS)} expected")
     return gains, {name: printed(text, name + "_v")
-                   for name in ["vbias_f", "bb_p_dc", "det_p_dc", "det_n_dc"]}
+                   for name in ["vbias_f", "bb_p_dc", "det_p_dc", "det_n_dc", "latch_bias"]}
 
 
 # Small-signal chain: a signal current drawn from det_n, as the detector's signal side does
@@ -327,8 +328,8 @@ def main():
     amplitudes, steps = detector_run(run, gain_here)
     limit_in, limit_out = limit_run(run, levels)
     noise = noise_run(run)
-    noise_rms, noise_corner = model_fit.noise_process(noise["bb1"][0], noise["bb1"][1],
-                                                      noise["bb1"][2])
+    noise_rms, noise_corner = model_fit.noise_process(noise["bb1"][1], noise["bb1"][2],
+                                                      chain["lat_low_hz"])
 
     params = model_fit.Parameters()
     params.set("temp_c", run["temp"])
@@ -343,7 +344,9 @@ def main():
     for k, (x, y) in enumerate(zip(limit_in, limit_out)):
         params.set(f"limit_in_{k}", x)
         params.set(f"limit_out_{k}", y)
-    params.set("latch_offset", 0.0)
+    # The latch's own systematic offset is zero by symmetry at a nominal corner, so its
+    # threshold is set by the bias difference at its pins.
+    params.set("latch_offset", levels["latch_bias"])
     params.set("latch_cap", LATCH_CAP_F)
     params.set("noise_bb1_rms", noise_rms)
     params.set("noise_bb1_corner_hz", noise_corner)
@@ -362,11 +365,14 @@ def main():
     latch_noise = math.sqrt(2 * 1.380649e-23 * kelvin / LATCH_CAP_F)
     print(f"gain_here_db = {gain_here:.3f}")
     print(f"det_k_v_per_v2 = {steps[2] / amplitudes[2] ** 2:.4g}")
-    print(f"noise_det_uv = {noise['det'][0] * 1e6:.2f}")
+    print(f"noise_det_total_uv = {noise['det'][0] * 1e6:.2f}")
+    print(f"noise_bb1_total_uv = {noise['bb1'][0] * 1e6:.2f}")
     print(f"noise_bb1_uv = {noise_rms * 1e6:.2f}")
     print(f"noise_bb1_corner_mhz = {noise_corner / 1e6:.3f}")
     print(f"latch_noise_uv = {latch_noise * 1e6:.1f}")
-    print("note: noise is a seeded estimate from .noise at bb1; the latch's share is kT/C on "
+    print(f"latch_bias_mv = {levels['latch_bias'] * 1000:.3f}")
+    print("note: the model's noise is a seeded estimate from .noise at bb1 above the latch "
+          "coupling, and the latch's own share is kT/C on "
           f"{LATCH_CAP_F * 1e15:.0f} fF a side, a stated estimate")
     for k, (m, t) in enumerate(zip(samples, transistor)):
         print(f"bit {k} ({COMPARE_BITS[k]}): bb1 model {m * 1000:.3f} mV, transistors {t * 1000:.3f} mV")

@@ -72,21 +72,29 @@ def band_pass(frequency, response):
     return gain, low, high
 
 
-def noise_process(total_rms, frequency, density, at=1e6):
-    """rms and corner of a first-order noise process with the same total and in-band density.
+def noise_process(frequency, density, high_pass_hz, at=1e6):
+    """rms and corner of a first-order noise process that stands for a .noise spectrum.
 
-    A first-order process of variance s^2 and corner fc has a plateau of 2 s^2 / (pi fc) V^2/Hz,
-    so fc follows from the total and the density at 1 MHz.
+    Only noise above the latch coupling reaches a decision, so the spectrum is weighted by
+    that first-order high-pass before it is integrated. A first-order process of variance s^2
+    and corner fc has a plateau of 2 s^2 / (pi fc) V^2/Hz, so fc follows from the weighted
+    total and the density at 1 MHz.
     """
-    if not total_rms > 0:
-        raise FitError("noise total is not positive")
     if len(frequency) != len(density) or len(frequency) < 2:
         raise FitError("noise spectrum too short or uneven")
+    if any(not d >= 0 for d in density) or any(not f > 0 for f in frequency):
+        raise FitError("noise spectrum holds a negative or non-finite value")
+    variance = 0.0
+    for k in range(1, len(frequency)):
+        weights = [f * f / (f * f + high_pass_hz ** 2) for f in (frequency[k - 1], frequency[k])]
+        variance += 0.5 * (density[k - 1] ** 2 * weights[0] + density[k] ** 2 * weights[1]) \
+            * (frequency[k] - frequency[k - 1])
+    if not variance > 0:
+        raise FitError("noise total is not positive")
     spot = math.exp(interpolate([math.log(f) for f in frequency],
-                                [math.log(d) for d in density], math.log(at)))
-    if not spot > 0:
-        raise FitError("noise density is not positive")
-    return total_rms, 2 * total_rms ** 2 / (math.pi * spot ** 2)
+                                [math.log(max(d, 1e-30)) for d in density], math.log(at)))
+    rms = math.sqrt(variance)
+    return rms, 2 * variance / (math.pi * spot ** 2)
 
 
 def mid_bit_samples(text):

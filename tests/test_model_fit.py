@@ -59,18 +59,30 @@ class Corners(unittest.TestCase):
 
 
 class Noise(unittest.TestCase):
-    def test_first_order_process(self):
-        sigma, corner = 1e-3, 10e6
-        plateau = 2 * sigma ** 2 / (math.pi * corner)
-        density = [math.sqrt(plateau / (1 + (f / corner) ** 2)) for f in FREQUENCY]
-        rms, fitted = model_fit.noise_process(sigma, FREQUENCY, density)
-        self.assertEqual(rms, sigma)
-        # the density at 1 MHz is 0.5% below the plateau
-        self.assertAlmostEqual(fitted / corner, 1, delta=0.02)
+    GRID = [10 ** (1 + k / 100) for k in range(1001)]
 
-    def test_zero_total_fails(self):
+    def lorentzian(self, sigma, corner):
+        plateau = 2 * sigma ** 2 / (math.pi * corner)
+        return [math.sqrt(plateau / (1 + (f / corner) ** 2)) for f in self.GRID]
+
+    def test_first_order_process(self):
+        # a high-pass far below the corner leaves the process whole
+        rms, corner = model_fit.noise_process(self.GRID, self.lorentzian(1e-3, 10e6), 1.0)
+        self.assertAlmostEqual(rms / 1e-3, 1, delta=0.01)
+        self.assertAlmostEqual(corner / 10e6, 1, delta=0.02)
+
+    def test_high_pass_at_the_corner_halves_the_variance(self):
+        # the weighted variance is s^2 fc / (fc + fl)
+        rms, _ = model_fit.noise_process(self.GRID, self.lorentzian(1e-3, 1e5), 1e5)
+        self.assertAlmostEqual(rms / (1e-3 / math.sqrt(2)), 1, delta=0.01)
+
+    def test_zero_or_broken_spectrum_fails(self):
         with self.assertRaises(model_fit.FitError):
-            model_fit.noise_process(0, FREQUENCY, [1e-9] * len(FREQUENCY))
+            model_fit.noise_process(self.GRID, [0.0] * len(self.GRID), 3e4)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.noise_process(self.GRID[:5], [1e-9, float("nan"), 1e-9, 1e-9, 1e-9], 3e4)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.noise_process(self.GRID[:1], [1e-9], 3e4)
 
 
 class Agreement(unittest.TestCase):
