@@ -102,3 +102,13 @@ make sim at no ripple
 ---------------------
 
 ``make sim PIN=-45`` stopped before printing any decided bit on a fresh clone, because ``signoff sim`` judged the two ripple-phase rows in a run without ripple, where the decider printed no per-phase figure (DR-34). Fix: with no ripple every phase is the same, so the decider prints both per-phase figures equal to the one burst's errors, and a ripple run without its second-phase burst fails. The target prints every decided bit first and then returns the worse status of signoff and the decider. After the core was drawn, the first CI run stopped at the same target because it did not build the layout, so ``sim`` now depends on ``layout``.
+
+Model: parameter file in two simulators
+---------------------------------------
+
+The first parameter reader used a ``case`` on a string and ``$sscanf`` into wide vectors. Icarus compared the string case items with a zero-width value and matched nothing, read ``"\r"`` in a string literal as the letter r (so ``noise_bb1_rms`` split into two words), and Verilator's ``$sscanf`` stopped at the leading zero bytes of a right-aligned vector. Fix: lines are read into ``string`` variables and split by our own loop on whitespace codes, a number is checked character by character before ``atoreal``, and the names are compared with ``==``. Both simulators now read the same file and refuse the same four broken ones (``tests/test_model.py``).
+
+Model: bb1 noise and the latch coupling
+---------------------------------------
+
+``.noise`` from 1 kHz to 1 GHz gave 2.53 mV rms at bb1 at tt, and the density at 1 MHz of 0.92 uV per root hertz mostly comes from the detector gate bias resistors, whose 22 kohm and the 310 fF at each gate leave about 50 uV of kT/C noise per gate inside the baseband band, amplified by the detector's gm RD of about 7.7 (hand estimate from the sizes, agreeing with the 491 uV at the detector output). A first-order process with that total and that density has a 4.9 MHz corner. The part below the latch coupling never reaches a decision, so the model now weights the spectrum by that coupling's high-pass before fitting the process, which gives 2.51 mV (model bench at tt, extracted rfcore).

@@ -51,7 +51,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - Comparing the model in the limiting second stage hides model gain errors from -2.7 to +6 dB.
      - medium
      - Compare the amplitude at bb1, which is linear at -45 dBm.
-     - Not yet run: the model and its bench are not built.
+     - ``model.agreement_db`` (row ``model_agreement``) compares bb1 at -45 dBm: 0.042, 0.014 and 0.051 dB at tt, ss_cold and ff_hot (``signoff sim signoff/moswur.toml model --corner tt,ss_cold,ff_hot``, extracted rfcore, bbamp schematic). The model's own tests (``tests/test_model.py``) plant a detector law 3 dB high and 3 dB low, and each moves the figure by at least 2.5 dB.
    * - DR-9
      - A count shifted out on a slow tester clock makes the burst deck about 27 us long, and seven burst runs exceed the CI time.
      - medium
@@ -141,17 +141,17 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - One amplitude on the settled 1s at bb1 hides the model's coupling corners: with the 30 kHz corner wrong by a factor of 2 the 1s move 0.4 dB, while the first 0's margin moves 5.2 dB.
      - medium
      - The agreement figure is the worst difference over the mid-bit samples at bb1 of the first preamble bits, the first 0 included.
-     - Not yet run: the model and its bench are not built (``moswur:spec:model_agreement`` in ``signoff/pending``).
+     - ``model.agreement_db`` over the first four preamble bits (1, 0, 1, 0), and the model's own tests in ``tests/test_model.py``: the input coupling corner doubled or halved takes the figure past 1.5 dB.
    * - DR-27
      - The flow's hold check would pair the fast Liberty's cold clock tree with a latch delay taken at 125 C, and a typed delay goes stale when the latch changes.
      - medium
      - The SDC gives data a minimum input delay of 0 and a generous constant maximum.
-     - Not yet run: the flow script is not written (``moswur:spec:flow_hold_slack``).
+     - ``flow.hold_slack_ns`` (row ``flow_hold_slack``) with ``flow/constraint.sdc``: the flow put a delay cell on data, whose hold slack is then 0.25 ns at the fast corner and 0.57 ns at the slow one with the 5% derate, and the worst hold slack of the block is 0.119 ns (``make flow``, routed).
    * - DR-28
      - The latch has no input-referred noise in either clock state, so a plain ``.noise`` run would leave it out of the model's bit-error rate.
      - medium
      - ``.noise`` of the input pair at its evaluation-phase current with the outputs held at the precharge level, or a stated kT/C estimate.
-     - Not yet run: the model is not built.
+     - The model takes the stated kT/C estimate on 10 fF a side, and the model bench prints it (``latch_noise_uv``, 910 uV at 27 C). The bb1 noise is weighted by the latch coupling's high-pass and is a seeded estimate from ``.noise``, which the sweep records say.
    * - DR-29
      - The 5 pF DC block's bottom plate adds about 31 fF on the match's resonant node after extraction, which would move the resonance to about 834 MHz and cost about 1.4 dB of gain.
      - low
