@@ -124,7 +124,7 @@ def agreement_db(model, transistor):
 
 
 def printed_count(text, name):
-    found = re.findall(rf"^{name} = (\d+)$", text, re.M)
+    found = re.findall(rf"^{name} = (\d+)(?: \(.*\))?$", text, re.M)
     if len(found) != 1:
         raise FitError(f"the model printed {len(found)} lines of {name}")
     return int(found[0])

@@ -127,6 +127,8 @@ class Reading(unittest.TestCase):
 
     def test_count(self):
         self.assertEqual(model_fit.printed_count("count_ones_256 = 128\n", "count_ones_256"), 128)
+        self.assertEqual(model_fit.printed_count(
+            "count_ones_256 = 131 (expected 104 to 152, margin 21)\n", "count_ones_256"), 131)
         with self.assertRaises(model_fit.FitError):
             model_fit.printed_count("count_ones_256 = x\n", "count_ones_256")
         with self.assertRaises(model_fit.FitError):
