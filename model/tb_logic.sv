@@ -1,8 +1,4 @@
-// Self-checking bench of the test controller inside the receiver model (Icarus, -g2012).
-// A tester on its own time base drives every mode, both count windows, aborts, time-outs
-// and aborted commands through tst_clk and tst_din, at the slow and fast ends of the
-// tester clock's range and once with its phase free of clk. A scoreboard counts the
-// model's data ones on the clk rises of each window and checks the read-out frame.
+// Self-checking bench of the test controller inside the receiver model (Icarus, -g2012)
 `timescale 1ns / 1ps
 
 module tb_logic;
@@ -121,7 +117,7 @@ module tb_logic;
   // tst_dout may be high only from the expected close to the end of the frame, and a
   // select may move only within 1 us of the last rise of a whole command.
   always @(negedge clk) begin
-    // Icarus mis-evaluates $isunknown on a concatenation, so the test is a reduction.
+    // A reduction, because Icarus gets $isunknown of a concatenation wrong
     if (!in_reset && (^{data, sel_bias, sel_bb, tst_dout, test_pad_driven}) === 1'bx)
       fail($sformatf("unknown output: data %b sel_bias %b sel_bb %b tst_dout %b driven %b",
                      data, sel_bias, sel_bb, tst_dout, test_pad_driven));
@@ -182,7 +178,7 @@ module tb_logic;
     advance_past($realtime + duration);
   endtask
 
-  // A start bit aborts any window or frame in flight.
+  // Start bit cancels the window
   task automatic abort_window;
     arm_pending = 1'b0;
     window_active = 1'b0;
@@ -426,7 +422,7 @@ module tb_logic;
                  CHECKS_PER_PROFILE);
         total++;
       end
-    $display("%0d windows counted, %0d of them would read otherwise one clk early or late",
+    $display("%0d windows counted, %0d of them would read differently one clk early or late",
              windows, windows_shift_visible);
     $display("checks = %0d", checks);
     $display("failures = %0d", total);
