@@ -93,7 +93,7 @@ A command is a start bit of 1 and three opcode bits, MSB first, sampled on the r
 | 101 | count latch ones over 256 clk |
 | others | normal |
 
-Counting starts 5 clk after the clk edge that first samples the last opcode bit high. When the window closes, tst_dout shows a ready 1. The tester keeps tst_clk low from the last opcode bit until it has sampled ready, because a rise within 2 clk after the close is dropped and the frame would then lose its first bit. Each tst_clk rise with tst_din at 0 then moves tst_dout to the next bit, count bit 8 first, then a stop bit of 1, then 0. tst_dout changes at most 1 us after the rise, so the tester reads at 800 kHz or slower and samples in the last 100 ns before its next rise. A frame whose stop bit is 0 was cut by a reset or an abort and must be rejected. A start bit during a count or a read-out aborts it and begins the next command.
+Counting starts 5 clk after the clk edge that first samples the last opcode bit high. When the window closes, tst_dout shows a ready 1. The tester keeps tst_clk low from the last opcode bit until it has sampled ready, because a rise just after the close can step tst_dout past ready before the tester has seen it, and that frame then ends without its stop bit. Each tst_clk rise with tst_din at 0 then moves tst_dout to the next bit, count bit 8 first, then a stop bit of 1, then 0. tst_dout changes at most 1 us after the rise, so the tester reads at 800 kHz or slower and samples in the last 100 ns before its next rise. A frame whose stop bit is 0 was cut by a reset or an abort and must be rejected. A start bit during a count or a read-out aborts it and begins the next command.
 
 ## Model
 
