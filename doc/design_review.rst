@@ -46,7 +46,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - An aborted tester command leaves the port out of frame until reset, and a tester clock idling high at reset release gives a false edge.
      - medium
      - A command whose next bit does not come within 64 clk is dropped (DR-20), and the edge detector starts from the synchronised level after reset release.
-     - Icarus cases in ``rtl/tb_test_controller.sv`` (``make controller-tests``, passing).
+     - Icarus cases in ``rtl/tb_test_controller.sv`` (``make controller-tests``, passing), and the logic bench around the model (row ``logic_bench``): a partial 1, 1, 0 command and a pause, then each of 000, 001, 010, 100 and 101, at both ends of the tester clock's range and with its phase free, 0 failures of 195 checks (``signoff sim signoff/moswur.toml logic``, RTL in Icarus). The reset test (row ``logic_reset``) releases reset under every level of tst_clk, tst_din and data and counts 0 unknown outputs.
    * - DR-8
      - Comparing the model in the limiting second stage hides model gain errors from -2.7 to +6 dB.
      - medium
@@ -161,7 +161,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - The 64-clk time-out is 16 us, so a 50 kHz tester clock, which meets "under 1 MHz", has every command dropped.
      - low
      - Already handled by DR-20. The README states both ends: bits of a command at most 15.75 us apart, tst_clk at least 500 ns high and low.
-     - Icarus cases at an 8.002 us period (slow end) and at 1 MHz with 450 ns high (fast end) in ``make controller-tests``.
+     - Icarus cases at an 8.002 us period (slow end) and at 1 MHz with 450 ns high (fast end) in ``make controller-tests``. The logic bench runs every mode, both windows, read-out, abort and time-out with command bits 15.75 us apart (63.5 kHz) and at 1 MHz, 0 failures. Its planted fault, a 32-clk time-out (``tests/faults/command_timeout_32clk.patch``), gives 42 failures, all at the slow end.
    * - DR-31
      - The detector's weak-inversion law and the baseband gm fall with temperature, so the burst's smallest decision margin at ff, 1.08 V, 125 C was 21.0 mV, below that crossing's 25.2 mV 3-sigma latch offset plus the ripple residue.
      - medium
