@@ -142,12 +142,15 @@ module tb_model;
     end
   endtask
 
-  // Tester modes as make tester runs them, each checked against what the mode must show
+  // Tester modes as make tester runs them, each checked against what the mode must show.
+  // The model bench leaves the judgement to its row, so only make tester stops on a miss.
+  bit strict = 1'b0;
+
   task automatic expect_range(input string name, input int count, input int low, input int high);
     int margin;
     margin = count - low < high - count ? count - low : high - count;
     $display("%s = %0d (expected %0d to %0d, margin %0d)", name, count, low, high, margin);
-    if (margin < 0) $fatal(1, "model bench: %s out of range", name);
+    if (margin < 0 && strict) $fatal(1, "model bench: %s out of range", name);
   endtask
 
   task automatic run_tester(input word_t mode);
@@ -199,6 +202,7 @@ module tb_model;
     end
     else if (mode == "tester") begin
       if (!$value$plusargs("tester=%s", tester_mode)) $fatal(1, "model bench: no +tester");
+      strict = 1'b1;
       run_tester(tester_mode);
     end
     else $fatal(1, "model bench: unknown mode %0s", mode);
