@@ -19,7 +19,8 @@ XMN6 bias_mid sel_bias test_pad vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.
 * pmos: 1 um long cuts the off current with the pad at vdd by about 9
 XMP5 vbias_f sel_bias_l test_pad vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* bb_p gate, a few kohm at mid-rail against the 100 kohm tester load
+* bb_p gate, 0.6 to 1.2 kohm at bb_p's level (0.88 to 1 V) and 46 kohm at mid-rail at
+* ss_cold, small beside the 20.6 kohm load that the 10 Mohm probe divides
 XMN7 bb_p sel_bb test_pad vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP7 bb_p sel_bb_l test_pad vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

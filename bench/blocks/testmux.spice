@@ -50,16 +50,16 @@ Vbb5 bb5 0 {vdd/2}
 Vpad5 pad5 0 0.55
 Xmux5 vbias5 bb5 sel_bias_b5 sel_bb_b5 pad5 vdd vss testmux
 
-* baseband to a loaded pad: bb_p at mid-rail through 1 kohm, the tester's
-* 10 pF and 100 kohm on the pad, select at 500 ns
+* baseband to a loaded pad: bb_p at mid-rail through 1 kohm, the stated 10 Mohm
+* and 5 pF probe on the pad, select at 500 ns
 Vsel6 sel6 0 PWL(0 0 500n 0 501n {vdd})
 Xinv_bias6 sel_bias_b6 sel_off vdd vss sg13g2_inv_1
 Xinv_bb6 sel_bb_b6 sel6 vdd vss sg13g2_inv_1
 Vbias6 vbias6 0 0.55
 Vbb6 bb_source6 0 {vdd/2}
 Rbb6 bb_source6 bb6 1k
-Ctester6 pad6 0 10p
-Rtester6 pad6 0 100k
+Ctester6 pad6 0 5p
+Rtester6 pad6 0 10Meg
 Xmux6 vbias6 bb6 sel_bias_b6 sel_bb_b6 pad6 vdd vss testmux
 
 .control
