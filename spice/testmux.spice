@@ -19,8 +19,8 @@ XMN6 bias_mid sel_bias test_pad vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.
 * pmos: 1 um long cuts the off current with the pad at vdd by about 9
 XMP5 vbias_f sel_bias_l test_pad vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* bb_p gate, 0.6 to 1.2 kohm at bb_p's level (0.88 to 1 V) and 46 kohm at mid-rail at
-* ss_cold, small beside the 20.6 kohm load that the 10 Mohm probe divides
+* bb_p gate, 0.4 to 2.4 kohm over bb_p's swing at tt and ff_hot and up to 6.4 kohm at
+* ss_cold, in series with bb_p's own 26 kohm load
 XMN7 bb_p sel_bb test_pad vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP7 bb_p sel_bb_l test_pad vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

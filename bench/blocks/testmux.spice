@@ -50,16 +50,16 @@ Vbb5 bb5 0 {vdd/2}
 Vpad5 pad5 0 0.55
 Xmux5 vbias5 bb5 sel_bias_b5 sel_bb_b5 pad5 vdd vss testmux
 
-* baseband to a loaded pad: bb_p at mid-rail through 1 kohm, the stated 10 Mohm
-* and 5 pF probe on the pad, select at 500 ns
+* baseband to a loaded pad: bb_p at mid-rail through 1 kohm, the stated 1 Mohm
+* and 1 pF active probe on the pad, select at 500 ns
 Vsel6 sel6 0 PWL(0 0 500n 0 501n {vdd})
 Xinv_bias6 sel_bias_b6 sel_off vdd vss sg13g2_inv_1
 Xinv_bb6 sel_bb_b6 sel6 vdd vss sg13g2_inv_1
 Vbias6 vbias6 0 0.55
 Vbb6 bb_source6 0 {vdd/2}
 Rbb6 bb_source6 bb6 1k
-Ctester6 pad6 0 5p
-Rtester6 pad6 0 10Meg
+Ctester6 pad6 0 1p
+Rtester6 pad6 0 1Meg
 Xmux6 vbias6 bb6 sel_bias_b6 sel_bb_b6 pad6 vdd vss testmux
 
 .control
@@ -99,7 +99,7 @@ echo "q_on_fc = $&q_on_fc"
 echo "q_off_fc = $&q_off_fc"
 
 save v(pad6) v(vdd)
-tran 1n 3.5u 0 2n
+tran 0.1n 3.5u 0 0.5n
 meas tran pad_final find v(pad6) at=3.4u
 let pad_ratio_bb = pad_final/(0.5*mean(v(vdd)))
 echo "pad_ratio_bb = $&pad_ratio_bb"

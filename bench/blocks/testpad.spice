@@ -21,19 +21,23 @@ MOSWUR test pad read through each mode's tester load, with the receiver behind t
 vdd vdd 0 {vdd}
 
 * stated tester loads
-* a: source-measure unit forcing 0 A, or a meter in its 10 Gohm range, on 1 m of coax.
+* bias: source-measure unit forcing 0 A, or a meter in its 10 Gohm range, on 1 m of coax.
 * Its output sits at 0 V before the test, the worst start for M1.
 Rsmu pad_a 0 1G
 Csmu pad_a 0 100p
 .ic v(pad_a)=0
-* b: 10x passive probe with its tip and the package pin
-Rprobe pad_b 0 10Meg
-Cprobe pad_b 0 5p
+* baseband: active (FET) probe at the pin. Common ones load their tip with 1 Mohm and
+* about 1 pF, so a scope can follow bb_p's 1 us bits without a passive probe's 10 pF or more.
+Rprobe pad_b 0 1Meg
+Cprobe pad_b 0 1p
 * normal-mode check: the pad held at a rail, open during the transient
 Rhold pad_a hold 1e15
 Vhold hold 0 0
 
-* one receiver per load and an unloaded reference, all on one carrier
+* one receiver per mode on one carrier, each on its own supply
+* Each is the other's reference, because its own mux is off while the other mode runs.
+vdd_a vdd_a 0 {vdd}
+vdd_b vdd_b 0 {vdd}
 vcarrier carrier 0 sin(0 1 868meg)
 * burst: preamble 10101010, then 0xA5, MSB first
 venv env 0 pwl(0 0 {tstart} 0 {tstart+2n} 1 {tstart+1*tbit} 1
@@ -48,13 +52,19 @@ venv env 0 pwl(0 0 {tstart} 0 {tstart+2n} 1 {tstart+1*tbit} 1
 brf src 0 v = 2*sqrt(0.1*pwr(10, {pin_dbm}/10))*v(env)*v(carrier)
 Rport_a src port_a 50
 Xmatch_a port_a rf_a match
-Xa rf_a clk_a data_a select_bias 0 pad_a vdd 0 moswur
+* Receiver a is moswur's netlist placed here, because signoff maps a probe into the
+* extracted rfcore only where the deck itself places rfcore. M1's current is read on its
+* degeneration resistor (xlna/src, labelled in the layout).
+Xrf_a rf_a det_p_a det_n_a vbias_f_a vdd_a 0 rfcore
+Xbb_a det_p_a det_n_a bb_p_a bb_n_a lat_p_a lat_n_a vdd_a 0 bbamp
+Xlat_a lat_p_a lat_n_a clk_a data_raw_a vdd_a 0 latch
+Xdata_a data_a data_raw_a vdd_a 0 sg13g2_buf_1
+Xselb_a sel_bias_b_a select_bias vdd_a 0 sg13g2_inv_1
+Xselc_a sel_bb_b_a 0 vdd_a 0 sg13g2_inv_1
+Xmux_a vbias_f_a bb_p_a sel_bias_b_a sel_bb_b_a pad_a vdd_a 0 testmux
 Rport_b src port_b 50
 Xmatch_b port_b rf_b match
-Xb rf_b clk_b data_b 0 select_bb pad_b vdd 0 moswur
-Rport_ref src port_ref 50
-Xmatch_ref port_ref rf_ref match
-Xref rf_ref clk_ref data_ref 0 0 pad_ref vdd 0 moswur
+Xb rf_b clk_b data_b 0 select_bb pad_b vdd_b 0 moswur
 
 * 4 MHz clock with its edges drawn in ten segments, for the baseband run only
 vclk clk_gen 0 pwl(0n 0 0.1n {0.1*vdd} 0.2n {0.2*vdd} 0.3n {0.3*vdd} 0.4n {0.4*vdd} 0.5n {0.5*vdd} 0.6n {0.6*vdd} 0.7n {0.7*vdd} 0.8n {0.8*vdd} 0.9n {0.9*vdd} 1.0n {1.0*vdd}
@@ -63,51 +73,67 @@ vclk clk_gen 0 pwl(0n 0 0.1n {0.1*vdd} 0.2n {0.2*vdd} 0.3n {0.3*vdd} 0.4n {0.4*v
 Rclk clk_gen clk_src 50
 Xclk_a clk_a clk_src vdd 0 sg13g2_buf_2
 Xclk_b clk_b clk_src vdd 0 sg13g2_buf_2
-Xclk_ref clk_ref clk_src vdd 0 sg13g2_buf_2
 
 * mode selects from a controller output cell, 1 ns edges
 vsel_bb sel_bb_src 0 pwl(0 0 {t_bb_on} 0 {t_bb_on+1n} {vdd} {t_bb_off} {vdd} {t_bb_off+1n} 0)
 Xsel_bb select_bb sel_bb_src vdd 0 sg13g2_buf_1
-vsel_bias sel_bias_src 0 pwl(0 0 {t_bias_on} 0 {t_bias_on+1n} {vdd}
+vsel_bias sel_bias_pwl 0 pwl(0 0 {t_bias_on} 0 {t_bias_on+1n} {vdd}
 + {t_bias_on+t_bias_hold} {vdd} {t_bias_on+t_bias_hold+1n} 0)
+* held at vdd for the operating point that finds M1's current, at 0 otherwise
+vforce_bias sel_bias_src sel_bias_pwl 0
 Xsel_bias select_bias sel_bias_src vdd 0 sg13g2_buf_1
 
 .control
-* normal mode with the pad held at vss, then at vdd
+* normal mode with the pad held at vss, then at vdd. Receiver b is the reference.
 alter rhold 1
 op
-let value = v(xa.vbias_f)
+let value = v(vbias_f_a)
 set normal_vbias_low = $&value
-let value = v(xa.bb_p)
+let value = v(bb_p_a)
 set normal_bb_low = $&value
-let value = @n.xa.xrf.xlna.xm1.nsg13_lv_nmos[ids]
-set normal_m1_low = $&value
-let value = v(xref.vbias_f)
+let value = i(vdd_b) - i(vdd_a)
+set supply_low = $&value
+let value = v(xrf_a.xlna.src)
+set source_low = $&value
+let value = v(xb.vbias_f)
 set normal_vbias_ref = $&value
-let value = v(xref.bb_p)
+let value = v(xb.bb_p)
 set normal_bb_ref = $&value
-let value = @n.xref.xrf.xlna.xm1.nsg13_lv_nmos[ids]
-set normal_m1_ref = $&value
 alter vhold dc = $&vsupply
 op
-let value = v(xa.vbias_f)
+let value = v(vbias_f_a)
 set normal_vbias_high = $&value
-let value = v(xa.bb_p)
+let value = v(bb_p_a)
 set normal_bb_high = $&value
-let value = @n.xa.xrf.xlna.xm1.nsg13_lv_nmos[ids]
-set normal_m1_high = $&value
-alter rhold 1e15
+let value = i(vdd_b) - i(vdd_a)
+set supply_high = $&value
+
+* M1's current: bias mode with the pad held at vss turns M1 off, and the supply of
+* receiver a then falls by M1's current less what the divider sends into the pad.
+* These differences hold only at DC. After a select edge the supply differed by about
+* 1 uA for over a millisecond, so the transient reads M1 on its source instead.
 alter vhold dc = 0
+alter vforce_bias dc = $&vsupply
+op
+let m1_normal = i(vdd_a) - i(vdd_b) + i(vhold)
+let value = m1_normal
+set normal_m1_ref = $&value
+let value = m1_normal + $supply_low
+set normal_m1_low = $&value
+let value = m1_normal + $supply_high
+set normal_m1_high = $&value
+alter vforce_bias dc = 0
+alter rhold 1e15
 
 * baseband mode through a burst
-save v(pad_b) v(xref.bb_p) v(data_b) v(data_ref)
+save v(pad_b) v(bb_p_a) v(data_b) v(data_a)
 tran 1n $&t_bb_end
 rusage time totaltime tranpoints accept rejected
 let time_bb = time
 let pad_bb = v(pad_b)
-let node_bb = v(xref.bb_p)
+let node_bb = v(bb_p_a)
 let data_bb = v(data_b)
-let data_ref = v(data_ref)
+let data_ref = v(data_a)
 set baseband_plot = $curplot
 
 * bias mode and the return to normal, without clock or carrier
@@ -115,12 +141,12 @@ set baseband_plot = $curplot
 alter @vclk[pwl] = [ 0 0 1 0 ]
 alter @venv[pwl] = [ 0 0 1 0 ]
 alter @vsel_bb[pwl] = [ 0 0 1 0 ]
-save v(pad_a) v(xref.vbias_f) @n.xa.xrf.xlna.xm1.nsg13_lv_nmos[ids]
+save v(pad_a) v(xb.vbias_f) v(xrf_a.xlna.src)
 tran 1n $&t_stop 0 200n
 rusage time totaltime tranpoints accept rejected
 let pad_bias = v(pad_a)
-let node_bias = v(xref.vbias_f)
-let m1 = @n.xa.xrf.xlna.xm1.nsg13_lv_nmos[ids]
+let node_bias = v(xb.vbias_f)
+let m1 = $normal_m1_ref*v(xrf_a.xlna.src)/$source_low
 let time_bb = {$baseband_plot}.time_bb
 let pad_bb = {$baseband_plot}.pad_bb
 let node_bb = {$baseband_plot}.node_bb

@@ -5,8 +5,8 @@ testmux bench recipe on a stand-in mux of known switches, leak and coupling
 * expect: leak_bias_padvdd_pa = -650
 * expect: q_on_fc = 1.2
 * expect: q_off_fc = -1.2
-* expect: pad_ratio_bb = 0.99965
-* expect: settle_bb_ns = 40.78
+* expect: pad_ratio_bb = 0.99651
+* expect: settle_bb_ns = 8.531
 .subckt sg13g2_inv_1 Y A VDD VSS
 * linear, so its output edge is as slow as the 1 ns input edge
 B1 Y VSS V = v(VDD, VSS) - v(A, VSS)
