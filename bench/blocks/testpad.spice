@@ -110,8 +110,7 @@ set supply_high = $&value
 
 * M1's current: bias mode with the pad held at vss turns M1 off, and the supply of
 * receiver a then falls by M1's current less what the divider sends into the pad.
-* These differences hold only at DC. After a select edge the supply differed by about
-* 1 uA for over a millisecond, so the transient reads M1 on its source instead.
+* The bias run scales it by the drop on M1's degeneration resistor.
 alter vhold dc = 0
 alter vforce_bias dc = $&vsupply
 op
@@ -138,9 +137,12 @@ set baseband_plot = $curplot
 
 * bias mode and the return to normal, without clock or carrier
 * The clock's breakpoints held the step near 2 ns over the whole bias run, so it stops.
+* Without the carrier, gear at 1e-4 is used. Trapezoidal at 1e-3 left the mux's select
+* inverters drawing about 0.5 uA for a millisecond after the mode ended.
 alter @vclk[pwl] = [ 0 0 1 0 ]
 alter @venv[pwl] = [ 0 0 1 0 ]
 alter @vsel_bb[pwl] = [ 0 0 1 0 ]
+option method=gear reltol=1e-4
 save v(pad_a) v(xb.vbias_f) v(xrf_a.xlna.src)
 tran 1n $&t_stop 0 200n
 rusage time totaltime tranpoints accept rejected
