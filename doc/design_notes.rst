@@ -112,3 +112,23 @@ Model: bb1 noise and the latch coupling
 ---------------------------------------
 
 ``.noise`` from 1 kHz to 1 GHz gave 2.53 mV rms at bb1 at tt, and the density at 1 MHz of 0.92 uV per root hertz mostly comes from the detector gate bias resistors, whose 22 kohm and the 310 fF at each gate leave about 50 uV of kT/C noise per gate inside the baseband band, amplified by the detector's gm RD of about 7.7 (hand estimate from the sizes, agreeing with the 491 uV at the detector output). A first-order process with that total and that density has a 4.9 MHz corner. The part below the latch coupling never reaches a decision, so the model now weights the spectrum by that coupling's high-pass before fitting the process, which gives 2.51 mV (model bench at tt, extracted rfcore).
+
+Test pad: bias mode into a low tester load
+------------------------------------------
+
+vbias_f reaches the pad through about 0.8 Mohm of filter resistance, so the 100 kohm pad load of the burst deck read 73 mV instead of 0.79 V and M1's current fell to a few nA (DR-32). No switch size can fix a source impedance of that order. Fix: the bias mode states its load, a source-measure unit forcing 0 A or a meter on its 10 Gohm range on 1 m of coax (1 Gohm and 100 pF, starting from 0 V), read 2 ms after the command. The burst deck keeps its 100 kohm load because the pad is in normal mode there.
+
+Test pad: baseband through an active probe
+------------------------------------------
+
+A 10 Mohm, 5 pF passive probe read the bit steps 1.27% low at tt and 2.53% at ff_hot, and a common 1 Mohm, 1 pF active probe read the level 2.36, 2.65 and 2.06% low at tt, ss_cold and ff_hot (``testpad`` bench, extracted rfcore). The first miss is the probe's capacitance, the second its resistance against bb_p's 26 kohm stage-2 load, with up to 6.4 kohm of mux resistance at the bottom of the swing at ss_cold. 1% needs about 3 Mohm at the tip, so the baseband mode states a high-impedance active probe or load-board buffer of 10 Mohm and 1 pF. A buffer on the macro would change the architecture and was not added.
+
+Test pad: M1 through moswur
+---------------------------
+
+The device probe of M1 does not map into the extracted core through moswur, and M1 read as a supply difference appeared not to recover after bias mode (+1.7% at tt), while the schematic's direct probe had it back within 0.001%. Fix: the deck places one receiver's blocks itself and reads M1 on the labelled degeneration node, and the schematic and extracted runs then agree to 0.001 uA.
+
+Test pad: select inverters under trapezoidal integration
+--------------------------------------------------------
+
+With the burst deck's trapezoidal integration at reltol 1e-3, the mux's select inverters drew about 0.5 uA for over 1 ms after a bias-mode pulse, which read as M1 not recovering. With gear at 1e-4 they draw 0.0002 uA. Fix: the bias run of the test-pad deck uses gear at 1e-4, since no carrier runs there.

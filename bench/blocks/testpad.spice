@@ -26,9 +26,10 @@ vdd vdd 0 {vdd}
 Rsmu pad_a 0 1G
 Csmu pad_a 0 100p
 .ic v(pad_a)=0
-* baseband: active (FET) probe at the pin. Common ones load their tip with 1 Mohm and
-* about 1 pF, so a scope can follow bb_p's 1 us bits without a passive probe's 10 pF or more.
-Rprobe pad_b 0 1Meg
+* baseband: high-impedance active probe, or a load-board buffer, of 10 Mohm and 1 pF at the pin.
+* bb_p sits on 26 kohm loads, so a common 1 Mohm active probe reads about 2.4% low, and 1%
+* needs about 3 Mohm. 1 pF lets the pad follow bb_p's 1 us bits.
+Rprobe pad_b 0 10Meg
 Cprobe pad_b 0 1p
 * normal-mode check: the pad held at a rail, open during the transient
 Rhold pad_a hold 1e15
