@@ -171,7 +171,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - In bias mode vbias_f reaches the pad through about 0.8 Mohm, so a 100 kohm tester load reads 73 mV instead of 0.79 V and starves M1.
      - medium
      - Each mode states its tester load, and the load or the circuit makes the reading true within 1%.
-     - Not yet closed: the test-pad bench with the receiver behind the mux is not in the project yet (``testpad`` in ``signoff/pending``).
+     - ``testpad`` bench with rows ``pad_bias_error``, ``pad_bias_m1_recovery``, ``pad_baseband_error``, ``pad_baseband_step_error`` and ``pad_baseband_bits``, a receiver behind the mux and its twin in normal mode as the reference. Bias mode into 1 Gohm and 100 pF from 0 V, read 2 ms after the command: -0.11, -0.16 and -0.04% at tt, ss_cold and ff_hot, and M1 within 0.07% of its earlier current 100 us after the mode ends. Baseband into 10 Mohm and 1 pF: level -0.27, -0.29, -0.24% and bit step +0.11, -0.11, +0.50%, with 0 bit errors (``signoff sim signoff/moswur.toml testpad --corner tt,ss_cold,ff_hot``, extracted rfcore). A 1 Mohm active probe reads about 2.4% low, so the stated load matters.
    * - DR-33
      - The vbias_f filter comment claimed a corner near 1 kHz, while about 816 kohm with 5.4 pF is near 36 kHz.
      - low

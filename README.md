@@ -50,7 +50,7 @@ On the drawn core the return loss is -24.3, -23.5 and -26.6 dB at tt, ss_cold an
 
 With no carrier the baseband difference settles to zero and the latch decides a tie. In the noiseless schematic it then gives 1s. On silicon, noise and the latch's offset will set the idle bits. The specification judges only the burst's bits, so no row covers the idle output.
 
-What is not built or not met yet is listed in `signoff/pending`, which CI prints. It includes the test pad's stated tester loads (DR-32) and the detector gate ripple row, which signoff cannot yet probe on the extracted core through moswur.
+What is not built or not met yet is listed in `signoff/pending`, which CI prints. It holds the detector gate ripple row, which signoff cannot yet probe on the extracted core through moswur.
 
 ## Drawn core
 
@@ -94,6 +94,18 @@ A command is a start bit of 1 and three opcode bits, MSB first, sampled on the r
 | others | normal |
 
 Counting starts 5 clk after the clk edge that first samples the last opcode bit high. When the window closes, tst_dout shows a ready 1. The tester keeps tst_clk low from the last opcode bit until it has sampled ready, because a rise just after the close can step tst_dout past ready before the tester has seen it, and that frame then ends without its stop bit. Each tst_clk rise with tst_din at 0 then moves tst_dout to the next bit, count bit 8 first, then a stop bit of 1, then 0. tst_dout changes at most 1 us after the rise, so the tester reads at 800 kHz or slower and samples in the last 100 ns before its next rise. A frame whose stop bit is 0 was cut by a reset or an abort and must be rejected. A start bit during a count or a read-out aborts it and begins the next command.
+
+## Test pad
+
+The test pad shows vbias_f through its 0.8 Mohm filter or bb_p behind its 26 kohm loads and a transmission gate, so each mode states the tester load under which the reading is true within 1%. Figures are from `signoff sim signoff/moswur.toml testpad --corner tt,ss_cold,ff_hot` with rfcore extracted, a receiver behind the mux and its twin in normal mode as the reference.
+
+| Mode (opcode) | Stated tester load | Reading at the pad (tt, ss_cold, ff_hot) |
+|---|---|---|
+| normal (000) | any; the pad is open | vbias_f and bb_p move by at most 0.03% and 0.09% with the pad held at either rail |
+| filtered bias (001) | source-measure unit forcing 0 A, or a meter on its 10 Gohm range, on 1 m of coax (1 Gohm and 100 pF, from 0 V), read at least 2 ms after the command | -0.11, -0.16, -0.04%; M1 within 1% of its current 0.66, 1.17, 0.34 ms after the command, and back within 0.07% 100 us after the mode ends |
+| positive baseband (010) | high-impedance active probe or load-board buffer, at least 10 Mohm and at most 1 pF | level -0.27, -0.29, -0.24%; bit step +0.11, -0.11, +0.50%; burst decided without error |
+
+A common 1 Mohm active probe reads the baseband about 2.4% low, because it divides bb_p's own load, and 1% needs about 3 Mohm at the tip.
 
 ## Model
 
