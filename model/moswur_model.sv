@@ -298,28 +298,23 @@ module moswur_model #(
   real lat_coupled;
   real noise_step;
 
-  initial begin
+  task automatic to_rest();
     det_diff = 0.0;
     bb1_coupled = 0.0;
     bb1_clean = 0.0;
     bb1_noise = 0.0;
     bb_diff = 0.0;
     lat_coupled = 0.0;
-  end
+  endtask
+
+  initial to_rest();
 
   // rest returns every filter to its idle state at once, as a long pause would, so a
   // bench can start each burst of a sweep from rest.
   always #(STEP_NS) begin
     real gate_amplitude, coupled_in;
 
-    if (rest) begin
-      det_diff = 0.0;
-      bb1_coupled = 0.0;
-      bb1_clean = 0.0;
-      bb1_noise = 0.0;
-      bb_diff = 0.0;
-      lat_coupled = 0.0;
-    end
+    if (rest) to_rest();
 
     gate_amplitude = rf_on ? incident_amplitude(pin_dbm) * lna_gain(temp_c) : 0.0;
     det_diff = pole_step(det_diff, detector_law(gate_amplitude), det_pole_hz);

@@ -70,6 +70,13 @@ Xlat lat_p lat_n clk data vdd 0 latch
 """
 
 
+def keyed_carrier(points):
+    """868 MHz carrier behind the port, its source EMF following a PWL envelope."""
+    return f"""venv env 0 pwl({' '.join(points)})
+vcarrier carrier 0 sin(0 1 868meg)
+brf src 0 v = v(env)*v(carrier)"""
+
+
 def ngspice(run, name, deck):
     path = run["dir"] / f"{name}.spice"
     path.write_text(deck)
@@ -181,9 +188,7 @@ def detector_run(run, gain_db):
         start = 0.3e-6 + k * hold
         points += [f"{start + 2e-9:.4e} {amplitude:.6e}", f"{start + hold:.4e} {amplitude:.6e}"]
     stop = 0.3e-6 + len(DETECTOR_LEVELS_DBM) * hold
-    source = f"""venv env 0 pwl({' '.join(points)})
-vcarrier carrier 0 sin(0 1 868meg)
-brf src 0 v = v(env)*v(carrier)"""
+    source = keyed_carrier(points)
     measures = ["meas tran idle avg det from=0.1u to=0.3u"]
     for k in range(len(DETECTOR_LEVELS_DBM)):
         end = 0.3e-6 + (k + 1) * hold
@@ -277,9 +282,7 @@ def transient_run(run, pin_dbm):
         level = amplitude if bit else 0.0
         points += [f"{start:.4e} {points[-1].split()[1]}", f"{start + 2e-9:.4e} {level:.6e}"]
     stop = FIRST_BIT_S + len(COMPARE_BITS) * BIT_S
-    source = f"""venv env 0 pwl({' '.join(points)})
-vcarrier carrier 0 sin(0 1 868meg)
-brf src 0 v = v(env)*v(carrier)"""
+    source = keyed_carrier(points)
     measures = []
     for k in range(len(COMPARE_BITS)):
         middle = FIRST_BIT_S + (k + 0.5) * BIT_S
