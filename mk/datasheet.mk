@@ -1,0 +1,20 @@
+# Datasheet: doc/datasheet.md and its plots
+
+DATASHEET_JOBS ?= 2
+DATASHEET_CORNERS := tt,ss_cold,ff_hot
+SIGNOFF_RESULTS := build/signoff/moswur/spec/table.md
+
+.PHONY: datasheet
+
+# An existing sign-off run is taken as it is. Without one, the whole run takes about 20 minutes
+# on eight cores. Its verdict and any missed row go into the datasheet, so its status is not
+# checked here, and the same holds for make sim and make sweep.
+datasheet: layout cosim
+	@test -f $(SIGNOFF_RESULTS) || { $(SIGNOFF) run $(CONFIG) -j $(DATASHEET_JOBS) || true; }
+	@python3 scripts/datasheet.py --check-burst 2>/dev/null || { $(MAKE) sim PIN=-45 || true; }
+	@for corner in tt ss_cold ff_hot; do test -f runs/sweep_$$corner.md || exit 1; done \
+	  || { $(MAKE) sweep || true; }
+	$(SIGNOFF) sim bench/datasheet.toml temperature frequency --corner $(DATASHEET_CORNERS) \
+	  -j $(DATASHEET_JOBS) --out build/datasheet
+	$(PYTHON_EXE) scripts/datasheet.py --layout
+	python3 scripts/datasheet.py
