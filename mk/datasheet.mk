@@ -12,7 +12,7 @@ SIGNOFF_RESULTS := build/signoff/moswur/spec/table.md
 datasheet: layout cosim
 	@test -f $(SIGNOFF_RESULTS) || { $(SIGNOFF) run $(CONFIG) -j $(DATASHEET_JOBS) || true; }
 	@python3 scripts/datasheet.py --check-burst 2>/dev/null || { $(MAKE) sim PIN=-45 || true; }
-	@for corner in tt ss_cold ff_hot; do test -f runs/sweep_$$corner.md || exit 1; done \
+	@test -f runs/sweep_tt.md -a -f runs/sweep_ss_cold.md -a -f runs/sweep_ff_hot.md \
 	  || { $(MAKE) sweep || true; }
 	$(SIGNOFF) sim bench/datasheet.toml temperature frequency --corner $(DATASHEET_CORNERS) \
 	  -j $(DATASHEET_JOBS) --out build/datasheet

@@ -649,6 +649,8 @@ def write_datasheet(signoff_run, out="doc/datasheet.md", config="signoff/moswur.
     readme = read_text("README.md")
 
     # data
+    if not os.path.exists(os.path.join(signoff_run, "report.json")):
+        raise DatasheetError(f"{signoff_run} holds no whole sign-off run; run {SIGNOFF_COMMAND}")
     signoff_netlist = netlist_words(signoff_run)
     verdict, summary, results, detail = results_section(signoff_run, config)
     currents = supply_currents(signoff_run)
