@@ -7,8 +7,8 @@ SIGNOFF_RESULTS := build/signoff/moswur/spec/table.md
 .PHONY: datasheet
 
 # An existing sign-off run is taken as it is. Without one, the whole run takes about 20 minutes
-# on eight cores and 48 minutes at DATASHEET_JOBS=2. Its verdict and any missed row go into the datasheet, so its status is not
-# checked here, and the same holds for make sim and make sweep.
+# on eight cores and 48 minutes at DATASHEET_JOBS=2. Its verdict and any missed row go into
+# the datasheet, so its status is not checked here, and the same holds for make sim and make sweep.
 datasheet: layout cosim
 	@test -f $(SIGNOFF_RESULTS) || { $(SIGNOFF) run $(CONFIG) -j $(DATASHEET_JOBS) || true; }
 	@python3 scripts/datasheet.py --check-burst 2>/dev/null || { $(MAKE) sim PIN=-45 || true; }
