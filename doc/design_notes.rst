@@ -132,3 +132,13 @@ Test pad: select inverters under trapezoidal integration
 --------------------------------------------------------
 
 With the burst deck's trapezoidal integration at reltol 1e-3, the mux's select inverters drew about 0.5 uA for over 1 ms after a bias-mode pulse, which read as M1 not recovering. With gear at 1e-4 they draw 0.0002 uA. Fix: the bias run of the test-pad deck uses gear at 1e-4, since no carrier runs there.
+
+Model fault not caught
+----------------------
+
+The first whole run with the planted latch bias fault failed the faults check. The model testbench stopped with a fatal error when the count left 104 to 152, so the model bench gave no value, and no row went from met to missed. Fix: only `make tester` stops on a count out of range, and the model bench prints the count for its row to judge. With the patch the count is 256 (``signoff sim signoff/moswur.toml model --corner tt`` in a patched copy).
+
+Datasheet: values lost between analyses
+---------------------------------------
+
+The datasheet's temperature deck took vbias_f after ``op`` and echoed it after ``ac``, but ``ac`` opens a new plot and every echo failed with "no such variable". Fix: the value is copied into a shell variable before ``ac``. Its frequency deck wrote only a file and signoff reported no printed figure, so it now measures the gain and s11 at 868 MHz, which also cross-check the gain bench. The layout plot grew to 524 kB when matplotlib resampled KLayout's hatching, and placing the pixels unscaled brought it to 51 kB.

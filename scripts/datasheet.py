@@ -719,14 +719,11 @@ def write_datasheet(signoff_run, out="doc/datasheet.md", config="signoff/moswur.
 
     add("## Test pad")
     add("")
-    add("The test pad is high impedance in normal mode. The tester selects what it shows with a command "
-        "on the tester port, and the receiver keeps running in every mode.")
+    add("The tester selects what the test pad shows with a command on the tester port (opcode 001 "
+        "for the filtered bias, 010 for the positive baseband, 000 for normal), and the receiver keeps "
+        "running in every mode.")
     add("")
-    add("| Mode | Opcode | Select asserted | Test pad shows | Tester load |")
-    add("|---|---|---|---|---|")
-    add("| normal | 000 and undefined | none | nothing (high impedance) | none |")
-    add("| filtered bias | 001 | sel_bias | vbias_f, the LNA gate bias through its filter | not stated yet (DR-32) |")
-    add("| baseband | 010 | sel_bb | bb_p, the positive baseband output | not stated yet (DR-32) |")
+    add(readme_section(readme, "Test pad"))
     add("")
 
     add("## Results")
