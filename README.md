@@ -159,7 +159,7 @@ The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simul
 
 ## Running
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout with its Python module, netgen, Python 3, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD with its flow scripts under `$FLOW_HOME` and Yosys, and `signoff`, the sign-off command. `make datasheet` also needs matplotlib (`python3 -m pip install matplotlib`). Only a `signoff run` that ends in SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, because the items in `signoff/pending` are not built yet.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout with its Python module, netgen, Python 3, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD with its flow scripts under `$FLOW_HOME` and Yosys, and `signoff`, the sign-off command. `make datasheet` also needs matplotlib (`python3 -m pip install matplotlib`). Only a `signoff run` that ends in SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, because the one row left in `signoff/pending` is one that signoff cannot probe on the extracted core, and its own stand-in check runs in `make test`.
 
 On a fresh machine, this draws the core and decides the -45 dBm burst at tt, at 1.2 V and (for the hot low-supply margin row) at 1.08 V, and prints each decided bit against the sent one with its margin:
 
