@@ -24,7 +24,7 @@ The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate 
 
 ## Results
 
-Every figure of the sign-off benches below comes from `signoff run signoff/moswur.toml` inside the `.ci/run` of 2026-12-23 on a clean clone, with rfcore extracted (capacitance only) and bbamp, latch, testmux and the kit cells simulated from their schematics with junction areas. signoff's table labels these rows "met on the schematic" because the other blocks are not drawn. None comes from the model yet.
+Every figure of the sign-off benches below comes from `signoff run signoff/moswur.toml` inside the `.ci/run` of 2026-12-23 on a clean clone, with rfcore extracted (capacitance only) and bbamp, latch, testmux and the kit cells simulated from their schematics with junction areas. signoff's table labels these rows "met on the schematic" because the other blocks are not drawn. The model, logic, flow and test-pad rows of that run are in their own sections below.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure of the sign-off benches below comes from `signoff run signoff/moswu
 | supply rejection, worst of 30 mismatch samples | 20 dB | 21.6 dB | | |
 | latch offset, 3 sigma of 40 samples | 40 mV | 21.4 mV | | |
 
-The thinnest margin is the supply rejection in the worst mismatch sample, 1.6 dB above the limit. The wider stage-2 pair of the hot-margin mend cost about 2.4 dB there (23.1 dB against 25.5 dB on the schematic before it, `signoff sim signoff/moswur.toml supply_rejection --samples 30`). The same 30 samples run at ss_cold, which the specification does not ask for, reach 15.5 dB (`signoff sim ... supply_rejection --corner tt,ss_cold,ff_hot`, extracted rfcore), so this is the first figure to improve. The tt -45 dBm burst took 276 s of ngspice analysis, and the whole `.ci/run` took 19 min 40 s of wall time on 8 cores (91 min of CPU time).
+The thinnest margin is the supply rejection in the worst mismatch sample, 1.6 dB above the limit. The wider stage-2 pair of the hot-margin mend cost about 2.4 dB there (23.1 dB against 25.5 dB on the schematic before it, `signoff sim signoff/moswur.toml supply_rejection --samples 30`). The same 30 samples run at ss_cold, which the specification does not ask for, reach 15.5 dB (`signoff sim ... supply_rejection --corner tt,ss_cold,ff_hot`, extracted rfcore), so this is the first figure to improve. The tt -45 dBm burst took 276 s of ngspice analysis, and the whole `.ci/run` took 32 min 15 s of wall time on 8 cores (161 min of CPU time), of which the receiver's `signoff run` took 20 min for its rows and 3.4 min for its four planted faults.
 
 The decision margin is the smallest latch-input difference on the correct side at the decision edges. Its limit of 36 mV covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (25.2 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, schematic) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
 
@@ -65,7 +65,9 @@ rfcore is drawn by one Magic script (`layout/rfcore.tcl`), with every device fro
 | loads | RDn1 RDp1 RDp2 RDn2, with Cfp and Cfn on either side of the tail capacitor |
 | long rhigh and rppd | straight bars of at most 100 um in series, listed the same way in the schematic |
 
-`signoff run signoff/rfcore.toml` finds no DRC error in the kit's deck and an LVS match, and its one row, the gain on the extracted core, holds at the three corners. Its planted fault (`tests/faults/quad_drain_via.patch`, a drain via one strap too high in the quad) is caught by LVS. The receiver's own planted circuit fault (`tests/faults/tail_filter_to_vdd.patch`, the baseband tail filter returned to vdd) takes the worst mismatch sample of the supply rejection from 25.5 to -2.6 dB (`signoff sim signoff/moswur.toml supply_rejection --corner tt --samples 30` in a patched copy, schematic, before the hot-margin mend), and both faults were caught in the CI run above.
+`signoff run signoff/rfcore.toml` finds no DRC error in the kit's deck and an LVS match, and its one row, the gain on the extracted core, holds at the three corners. Its planted fault (`tests/faults/quad_drain_via.patch`, a drain via one strap too high in the quad) is caught by LVS. The receiver's own planted circuit fault (`tests/faults/tail_filter_to_vdd.patch`, the baseband tail filter returned to vdd) takes the worst mismatch sample of the supply rejection from 25.5 to -2.6 dB (`signoff sim signoff/moswur.toml supply_rejection --corner tt --samples 30` in a patched copy, schematic, before the hot-margin mend), and both faults were caught in the CI run above. Two more faults are caught in the same run. The negative latch-input bias resistor returned to vss (`tests/faults/latch_bias_to_vss.patch`) takes the model's count of 256 clk from 128 to 256 ones, because the model bench measures the standing difference at the latch pins (`signoff sim signoff/moswur.toml model --corner tt` in a patched copy, extracted rfcore). A 32-clk command time-out in the controller (`tests/faults/command_timeout_32clk.patch`) gives 42 failures in the logic bench, all with the tester at the slow end of its range.
+
+The datasheet (`doc/datasheet.md`, written by `make datasheet` from the CI run above, the burst of `make sim` and the sweep records) collects these figures with its plots of gain against temperature, the match band, a burst at the latch input, the model's bit-error rate and the drawn core.
 
 ## Ports
 

@@ -64,27 +64,30 @@ A command is a start bit of 1 and three opcode bits, MSB first, sampled on the r
 | 101 | count latch ones over 256 clk |
 | others | normal |
 
-Counting starts 5 clk after the clk edge that first samples the last opcode bit high. When the window closes, tst_dout shows a ready 1. Each tst_clk rise with tst_din at 0 then moves tst_dout to the next bit, count bit 8 first, then a stop bit of 1, then 0. tst_dout changes at most 1 us after the rise, so the tester reads at 800 kHz or slower and samples in the last 100 ns before its next rise. A frame whose stop bit is 0 was cut by a reset or an abort and must be rejected. A start bit during a count or a read-out aborts it and begins the next command.
+Counting starts 5 clk after the clk edge that first samples the last opcode bit high. When the window closes, tst_dout shows a ready 1. The tester keeps tst_clk low from the last opcode bit until it has sampled ready, because a rise just after the close can step tst_dout past ready before the tester has seen it, and that frame then ends without its stop bit. Each tst_clk rise with tst_din at 0 then moves tst_dout to the next bit, count bit 8 first, then a stop bit of 1, then 0. tst_dout changes at most 1 us after the rise, so the tester reads at 800 kHz or slower and samples in the last 100 ns before its next rise. A frame whose stop bit is 0 was cut by a reset or an abort and must be rejected. A start bit during a count or a read-out aborts it and begins the next command.
 
 ## Test pad
 
-The test pad is high impedance in normal mode. The tester selects what it shows with a command on the tester port, and the receiver keeps running in every mode.
+The tester selects what the test pad shows with a command on the tester port (opcode 001 for the filtered bias, 010 for the positive baseband, 000 for normal), and the receiver keeps running in every mode.
 
-| Mode | Opcode | Select asserted | Test pad shows | Tester load |
-|---|---|---|---|---|
-| normal | 000 and undefined | none | nothing (high impedance) | none |
-| filtered bias | 001 | sel_bias | vbias_f, the LNA gate bias through its filter | not stated yet (DR-32) |
-| baseband | 010 | sel_bb | bb_p, the positive baseband output | not stated yet (DR-32) |
+The test pad shows vbias_f through its 0.8 Mohm filter or bb_p behind its 26 kohm loads and a transmission gate, so each mode states the tester load under which the reading is true within 1%. Figures are from `signoff sim signoff/moswur.toml testpad --corner tt,ss_cold,ff_hot` with rfcore extracted, a receiver behind the mux and its twin in normal mode as the reference.
+
+| Mode (opcode) | Stated tester load | Reading at the pad (tt, ss_cold, ff_hot) |
+|---|---|---|
+| normal (000) | any; the pad is open | vbias_f and bb_p move by at most 0.03% and 0.09% with the pad held at either rail |
+| filtered bias (001) | source-measure unit forcing 0 A, or a meter on its 10 Gohm range, on 1 m of coax (1 Gohm and 100 pF, from 0 V), read at least 2 ms after the command | -0.11, -0.16, -0.04%; M1 within 1% of its current 0.66, 1.17, 0.34 ms after the command, and back within 0.07% 100 us after the mode ends |
+| positive baseband (010) | high-impedance active probe or load-board buffer, at least 10 Mohm and at most 1 pF | level -0.27, -0.29, -0.24%; bit step +0.11, -0.11, +0.50%; burst decided without error |
+
+A common 1 Mohm active probe reads the baseband about 2.4% low, because it divides bb_p's own load, and 1% needs about 3 Mohm at the tip.
 
 ## Results
 
-Every figure in this section comes from `signoff run signoff/moswur.toml` (build/signoff/moswur, verdict FAIL), with the extracted rfcore, the other blocks from their schematics. signoff labels the rows "met on the schematic" because bbamp, latch and testmux are not drawn. The checks that bear on this macro ended as follows, and signoff/pending lists every open item (see Open items below).
+Every figure in this section comes from `signoff run signoff/moswur.toml` (build/signoff/moswur, verdict OPEN), with the extracted rfcore, the other blocks from their schematics. signoff labels the rows "met on the schematic" because bbamp, latch and testmux are not drawn. The checks that bear on this macro ended as follows, and signoff/pending lists every open item (see Open items below).
 
 | Check | Status | Items not passed |
 |---|---|---|
-| lock | pass |  |
-| spec | open | logic_bench, logic_reset, gate_ripple_difference |
-| faults | fail | latch_bias_to_vss |
+| spec | open | gate_ripple_difference |
+| faults | pass |  |
 
 The margin is the distance of the worst value inside its limit, negative where the limit is missed.
 
@@ -104,8 +107,8 @@ The margin is the distance of the worst value inside its limit, negative where t
 | supply to latch input rejection at 1 MHz in every mismatch sample at typical | at least 20 dB | 21.6 dB | tt sample 18 | 1.61 dB | met on the schematic |
 | model against transistors on baseband differential amplitude at -45 dBm | at most 1.5 dB | 0.051 dB | ff_hot | 1.45 dB | met on the schematic |
 | latch ones of 256 counted by the test controller on the model at -45 dBm (make tester MODE=count PIN=-45) | at least 104, at most 152 ones | 128 ones | tt | 24 ones | met on the schematic |
-| self-checking test controller bench around the model | at most 0 failures |  |  |  | not measured |
-| unknown outputs after reset in Icarus | at most 0 outputs |  |  |  | not measured |
+| self-checking test controller bench around the model | at most 0 failures | 0 failures | tt | 0 failures | met |
+| unknown outputs after reset in Icarus | at most 0 outputs | 0 outputs | tt | 0 outputs | met |
 | routing violations of the test controller after the SG13G2 OpenROAD flow | at most 0 violations | 0 violations | tt | 0 violations | met |
 | worst setup slack at the slow and fast corners with 5% derate | at least 0 ns | 124.1 ns | tt | 124.1 ns | met |
 | worst hold slack at the slow and fast corners with 5% derate | at least 0 ns | 0.119 ns | tt | 0.119 ns | met |
@@ -118,6 +121,11 @@ The margin is the distance of the worst value inside its limit, negative where t
 | smallest latch-input difference on the correct side at the -45 dBm burst's decision edges | at least 36 mV | 74.5 mV | ss_cold pin_dbm=-45 | 38.5 mV | met on the schematic |
 | decision margin at the hot, low-supply crossing of the ranges (ff, 1.08 V, 125 C) | at least 36 mV | 46.2 mV | ff_hot pin_dbm=-45 vdd=1.08 | 10.2 mV | met on the schematic |
 | differential supply ripple at the detector gates at 1 MHz, relative to vdd | at most -60 dB |  |  |  | not measured |
+| filtered bias at the test pad 2 ms after the command, against vbias_f in normal mode | at least -1, at most 1 % | -0.16 % | ss_cold | 0.84 % | met on the schematic |
+| M1's current 100 us after the bias mode ends, against its value before the command | at least -1, at most 1 % | 0.0698 % | ff_hot | 0.93 % | met on the schematic |
+| baseband level at the test pad through the probe, worst of idle and 16 bits, against bb_p in normal mode | at least -1, at most 1 % | -0.286 % | ss_cold | 0.714 % | met on the schematic |
+| each bit's step from idle at the test pad, worst of 16, in percent of the largest step at bb_p in normal mode | at least -1, at most 1 % | 0.497 % | ff_hot | 0.503 % | met on the schematic |
+| burst bits decided wrong at -45 dBm while the baseband mode drives the probe | at most 0 bits | 0 bits | tt | 0 bits | met on the schematic |
 
 The same run by corner, with the spread where a corner has several runs (supplies, input levels or mismatch samples):
 
@@ -137,6 +145,8 @@ The same run by corner, with the spread where a corner has several runs (supplie
 | supply to latch input rejection at 1 MHz in every mismatch sample at typical (dB) | 21.6 to 39.8 (30 runs) |  |  |
 | model against transistors on baseband differential amplitude at -45 dBm (dB) | 0.042 | 0.014 | 0.051 |
 | latch ones of 256 counted by the test controller on the model at -45 dBm (make tester MODE=count PIN=-45) (ones) | 128 | 128 | 128 |
+| self-checking test controller bench around the model (failures) | 0 |  |  |
+| unknown outputs after reset in Icarus (outputs) | 0 |  |  |
 | routing violations of the test controller after the SG13G2 OpenROAD flow (violations) | 0 |  |  |
 | worst setup slack at the slow and fast corners with 5% derate (ns) | 124.1 |  |  |
 | worst hold slack at the slow and fast corners with 5% derate (ns) | 0.119 |  |  |
@@ -148,6 +158,11 @@ The same run by corner, with the spread where a corner has several runs (supplie
 | every burst bit correct under the ripple at the phase of the largest negative latch-input residue (bits) | 0 | 0 |  |
 | smallest latch-input difference on the correct side at the -45 dBm burst's decision edges (mV) | 124.4 | 74.5 | 90.3 |
 | decision margin at the hot, low-supply crossing of the ranges (ff, 1.08 V, 125 C) (mV) |  |  | 46.2 |
+| filtered bias at the test pad 2 ms after the command, against vbias_f in normal mode (%) | -0.113 | -0.16 | -0.0371 |
+| M1's current 100 us after the bias mode ends, against its value before the command (%) | 0.000271 | -0.00149 | 0.0698 |
+| baseband level at the test pad through the probe, worst of idle and 16 bits, against bb_p in normal mode (%) | -0.274 | -0.286 | -0.239 |
+| each bit's step from idle at the test pad, worst of 16, in percent of the largest step at bb_p in normal mode (%) | 0.106 | -0.112 | 0.497 |
+| burst bits decided wrong at -45 dBm while the baseband mode drives the probe (bits) | 0 | 0 | 0 |
 
 ## Supply current
 
@@ -227,10 +242,4 @@ These limits are not met or not built yet, as listed in signoff/pending.
 
 | Item | Reason |
 |---|---|
-| moswur:spec:logic_bench | the self-checking controller bench around the model is not built yet |
-| moswur:spec:logic_reset | the Icarus reset bench is not yet a logic command bench with figures |
 | moswur:spec:gate_ripple_difference | tool: signoff maps a probe into the extracted rfcore only where rfcore is instantiated in the deck itself (xrf.xdet.gate_s becomes xrf.xdet_gate_s), not through moswur (xrx.xrf.xdet.gate_s stays and ngspice rejects it); make ripple-schematic (ripple_paths on the schematic, in make test) stands in, -71.4 dB at worst (ff_hot) |
-| logic | the logic bench and reset test as command benches around the model are not built yet |
-| fault_logic | the planted logic fault waits for the logic bench |
-| datasheet | make datasheet and its plots are not built yet |
-| testpad | the test-pad bench with each mode's stated tester load and the receiver behind the mux has not landed yet (DR-32) |
