@@ -25,21 +25,21 @@ build/model/params/%.txt: $(MODEL_DEPENDS) | layout
 
 model-params: $(foreach corner,$(SWEEP_CORNERS),build/model/params/$(corner).txt)
 
+# One fixed seed a corner
+SWEEP_SEED_tt := 1
+SWEEP_SEED_ss_cold := 2
+SWEEP_SEED_ff_hot := 3
+sweep_command = $(MODEL_BINARY) +params=build/model/params/$(1).txt +mode=sweep +from=-60 +to=-40 +step=1 +bursts=$(SWEEP_BURSTS) +noise +seed=$(SWEEP_SEED_$(1))
+
 # Records go to runs/, failed runs too, and the target fails with any of them.
 sweep: $(MODEL_BINARY) model-params
-	@mkdir -p runs build/model; failed=0; \
-	for corner in $(SWEEP_CORNERS); do \
-	  case $$corner in tt) seed=1 ;; ss_cold) seed=2 ;; *) seed=3 ;; esac; \
-	  command="$(MODEL_BINARY) +params=build/model/params/$$corner.txt +mode=sweep +from=-60 +to=-40 +step=1 +bursts=$(SWEEP_BURSTS) +noise +seed=$$seed"; \
-	  ( $$command > build/model/sweep_$$corner.log 2>&1; echo $$? > build/model/sweep_$$corner.status ) & \
-	done; wait; \
-	for corner in $(SWEEP_CORNERS); do \
-	  case $$corner in tt) seed=1 ;; ss_cold) seed=2 ;; *) seed=3 ;; esac; \
-	  command="$(MODEL_BINARY) +params=build/model/params/$$corner.txt +mode=sweep +from=-60 +to=-40 +step=1 +bursts=$(SWEEP_BURSTS) +noise +seed=$$seed"; \
-	  python3 scripts/sweep_record.py build/model/sweep_$$corner.log runs/sweep_$$corner.md \
-	    --corner $$corner --command "$$command" --status $$(cat build/model/sweep_$$corner.status) \
-	    --params build/model/params/$$corner.txt || failed=1; \
-	done; exit $$failed
+	@mkdir -p runs build/model
+	@$(foreach corner,$(SWEEP_CORNERS),( $(call sweep_command,$(corner)) > build/model/sweep_$(corner).log 2>&1; \
+	  echo $$? > build/model/sweep_$(corner).status ) & ) wait
+	@failed=0; $(foreach corner,$(SWEEP_CORNERS),python3 scripts/sweep_record.py build/model/sweep_$(corner).log \
+	  runs/sweep_$(corner).md --corner $(corner) --command "$(call sweep_command,$(corner))" \
+	  --status $$(cat build/model/sweep_$(corner).status) --params build/model/params/$(corner).txt || failed=1;) \
+	exit $$failed
 
 tester: $(MODEL_BINARY) build/model/params/tt.txt
 	$(MODEL_BINARY) +params=build/model/params/tt.txt +mode=tester +tester=$(MODE) +pin=$(PIN) +noise +seed=1

@@ -217,8 +217,8 @@ module moswur_model #(
   end
 
   // Seeded Gaussian source
-  // Our own xorshift and Box-Muller, so the sequence is the same in every simulator.
-
+  // Our own xorshift and Box-Muller, so a run with the same +seed repeats exactly. Both
+  // simulators draw the same sequence, but may hand it out in another order at a clk rise.
   function automatic real uniform();
     random_state ^= random_state << 13;
     random_state ^= random_state >> 7;

@@ -78,6 +78,8 @@ brf src 0 v = v(env)*v(carrier)"""
 
 
 def ngspice(run, name, deck):
+    """Run one deck. An operating point that ngspice quietly replaced by a transient one counts
+    as a failure, as does any error line."""
     path = run["dir"] / f"{name}.spice"
     path.write_text(deck)
     log = run["dir"] / f"{name}.log"
@@ -86,7 +88,8 @@ def ngspice(run, name, deck):
                                 cwd=run["dir"]).returncode
     text = log.read_text()
     bad = [line for line in text.splitlines()
-           if re.match(r"\s*(Error|.*fatal|.*timestep too small|.*singular matrix)", line, re.I)]
+           if re.match(r"\s*(Error|.*fatal|.*timestep too small|.*singular matrix|.*transient op)",
+                       line, re.I)]
     if status != 0 or bad:
         raise BenchError(f"{name}: ngspice failed ({status}): " + "; ".join(bad[:3]))
     return text

@@ -120,7 +120,7 @@ The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simul
 | model against transistors at bb1, worst of the first four bits | 1.5 dB | 0.042 dB | 0.014 dB | 0.051 dB |
 | ones of 256 on the model at -45 dBm | 104 to 152 | 128 | 128 | 128 |
 
-(`signoff sim signoff/moswur.toml model --corner tt,ss_cold,ff_hot`, extracted rfcore, bbamp and latch schematic.) The model's noise is a seeded estimate from `.noise` at bb1, weighted by the latch coupling's high-pass, and the latch adds its own kT/C on 10 fF a side (DR-28). Neither is a periodic noise analysis, which ngspice does not have. The bb1 noise is about 2.5 mV rms at every corner, and most of it comes from the detector gate bias resistors.
+(`signoff sim signoff/moswur.toml model --corner tt,ss_cold,ff_hot`, extracted rfcore, bbamp and latch schematic.) The model's noise is a seeded estimate from `.noise` at bb1, weighted by the latch coupling's high-pass, and the latch adds its own kT/C on 10 fF a side (DR-28). Neither is a periodic noise analysis, which ngspice does not have. The bb1 noise is 2.5, 2.2 and 2.5 mV rms at tt, ss_cold and ff_hot (same runs), and by a hand estimate from the sizes most of it is the kT/C noise of the detector gates through their 22 kohm bias resistors.
 
 `make sweep` runs the model from -60 to -40 dBm in 1 dB steps with 0xA55A after a 12-bit preamble, 1,000 bursts a step, each from rest, at tt, ss_cold and ff_hot with fixed seeds, and writes the bit-error rate and the sensitivity at a rate of 1e-3 to `runs/sweep_CORNER.md`. With the three model-bench runs that make its parameter files it took 7.5 minutes on 8 cores, so CI does not run it. The recorded sweep puts the sensitivity at a bit-error rate of 1e-3 at -50.8 dBm at tt, -51.0 dBm at ss_cold and -48.0 dBm at ff_hot (model, `runs/`), so -45 dBm has 3 dB to spare at the hot corner. No error was counted at -45 dBm in 16,000 bits at any corner.
 
