@@ -53,6 +53,11 @@ Latch offset bench stopped at the clock edge
 
 The first mismatch run of ``latch_offset`` ended in "timestep too small" in 17 of 40 samples, always at a clock edge and first at a node inside the clock buffer. The likely cause is that one time step spanned the whole 1 ns switching of the buffer and the StrongARM. This was not traced step by step. Fix: the bench draws each 1 ns clock edge in ten PWL segments, so every segment end is a breakpoint and no step spans the switching, and the known offsets now sit at the latch pins behind the real coupling network (2 pF cmim, 2.65 Mohm rhigh, 20.6 kohm rppd source). All 40 samples then finished, and the 3-sigma offset is 21.4 mV against the 40 mV limit (``signoff sim signoff/moswur.toml latch_offset --corner tt --samples 40``, schematic).
 
+Latch offset bench run time
+---------------------------
+
+The ramp bench took 70 s of analysis a sample, so the 40 samples of the offset row took 39.5 minutes of CPU, a quarter of CI's budget, and the drawn latch's own configuration repeats the row. The ramp stepped 1 mV a clock over 160 mV up and down, about 340 clock periods of some 200 time points each, to find two flips. Fix: a bisection on a DC drive at the DC side of the same coupling network. Each trial starts from its own operating point, so the coupling holds the drive exactly, and the latch decides once on one clock rise. A single decision leaves out the kickback of earlier ones, which is small here, because the ramp's up and down flips differed by only 0.3 mV (its ``hysteresis_mv`` in sample 1). Two trials check that the ends of the 160 mV range decide 0 and 1, and ten halvings leave 0.16 mV. A sample now takes 2.9 s of CPU. The 40 samples agree with the ramp's within 1.2 mV each, about the ramp's 1 mV step, and the 3-sigma offset reads 22.0 mV against the ramp's 21.4 mV (``signoff sim signoff/moswur.toml latch_offset --corner tt --schematic --samples 40`` before and after, schematic, the new run without the latch's wire estimates). The four known-answer cases now run in 4 s (``make latch-tests``).
+
 Planted read-out fault gave no value
 ------------------------------------
 

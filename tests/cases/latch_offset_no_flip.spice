@@ -1,4 +1,4 @@
-* latch offset: ramp too small for +20 mV, so no flip and no figure
+* latch offset: search range too small for +20 mV, so no flip and no figure
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

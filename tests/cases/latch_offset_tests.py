@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Known-answer tests of the latch offset measurement in bench/latch_offset.meas."""
+"""Known-answer tests of the latch offset search in bench/latch_offset.spice."""
 import os
 import re
 import subprocess
@@ -51,16 +51,15 @@ def run(case, init):
     text = done.stdout + done.stderr
     (folder / "run.log").write_text(text)
     broken = done.returncode != 0 or bool(BROKEN.search(text)) or "No. of Data Rows" not in text
-    values = {name: figure(name, text) for name in ("offset_mv", "pin_offset_mv")}
+    values = {name: figure(name, text) for name in ("offset_mv", "resolution_mv")}
     return values, text, broken
 
 
 def main():
     init = spiceinit()
-    # longest first, so the two workers finish together
-    cases = ["half_rate", "known_p", "known_n", "no_flip"]
+    cases = ["known_p", "known_n", "wide", "no_flip"]
     start = time.time()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         results = dict(zip(cases, pool.map(lambda case: run(case, init), cases)))
     print(f"simulated in {time.time() - start:.0f} s")
 
@@ -71,32 +70,35 @@ def main():
         if not passed:
             failures.append(name)
 
-    def near(case, expected, name="offset_mv"):
+    def near(case, expected, name="offset_mv", tolerance=TOLERANCE_MV):
         values, _, broken = results[case]
         value = values.get(name)
         label = case if name == "offset_mv" else f"{case} {name}"
         if broken or value is None:
             check(label, False, f"no figure (see {WORK / case / 'run.log'})")
             return None
-        check(label, abs(value - expected) <= TOLERANCE_MV, f"{value:+.2f} mV, expected {expected:+.1f} +- {TOLERANCE_MV:.1f}")
+        check(label, abs(value - expected) <= tolerance, f"{value:+.3f} mV, expected {expected:+.3f} +- {tolerance:.3f}")
         return value
 
-    fast = near("known_p", +KNOWN_MV)
+    narrow = near("known_p", +KNOWN_MV)
     near("known_n", -KNOWN_MV)
-    near("known_p", +KNOWN_MV, "pin_offset_mv")
-    near("known_n", -KNOWN_MV, "pin_offset_mv")
-    slow = near("half_rate", +KNOWN_MV)
-    if fast is not None and slow is not None:
-        check("rate", abs(slow - fast) <= TOLERANCE_MV, f"half rate moves the figure by {slow - fast:+.2f} mV")
-    else:
-        check("rate", False, "a figure is missing")
+    wide = near("wide", +KNOWN_MV)
 
-    # The run must finish and refuse the figure because the rising flip was never found.
+    # 160 mV in ten halvings, and 320 mV in eleven
+    near("known_p", 160 / 2**10, "resolution_mv", 1e-6)
+    near("wide", 320 / 2**11, "resolution_mv", 1e-6)
+    if narrow is not None and wide is not None:
+        check("range", abs(wide - narrow) <= 2 * 160 / 2**10,
+              f"twice the range moves the figure by {wide - narrow:+.3f} mV")
+    else:
+        check("range", False, "a figure is missing")
+
+    # The run must finish and refuse the figure because the top of the range decided 0.
     values, text, broken = results["no_flip"]
     value = values.get("offset_mv")
-    refused = value is None and re.search(r"\.meas tran up_p .*failed!", text)
+    refused = value is None and "no flip inside the search range" in text
     check("no_flip", refused and not broken,
-          "no figure, up_p failed" if refused and not broken else f"expected a refused figure, got {value} (broken={broken})")
+          "no figure, no flip reported" if refused and not broken else f"expected a refused figure, got {value} (broken={broken})")
 
     return 1 if failures else 0
 

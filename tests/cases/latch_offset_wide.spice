@@ -1,4 +1,4 @@
-* latch offset: +20 mV on the p side at half the ramp rate
+* latch offset: +20 mV on the p side, searched over twice the range with one more halving
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -9,5 +9,6 @@
 
 .include bench/latch_offset.spice
 .param known_p=20m
-.param slope=2e3
+.param span=320m
+.param halvings=11
 .end
