@@ -147,3 +147,15 @@ Datasheet: values lost between analyses
 ---------------------------------------
 
 The datasheet's temperature deck took vbias_f after ``op`` and echoed it after ``ac``, but ``ac`` opens a new plot and every echo failed with "no such variable". Fix: the value is copied into a shell variable before ``ac``. Its frequency deck wrote only a file and signoff reported no printed figure, so it now measures the gain and s11 at 868 MHz, which also cross-check the gain bench. The layout plot grew to 524 kB when matplotlib resampled KLayout's hatching, and placing the pixels unscaled brought it to 51 kB.
+
+Drawn latch: rule errors on narrow devices
+------------------------------------------
+
+The first drawing of ``layout/latch.tcl`` met four rule groups in the kit's deck, all on the small logic devices. On single-finger devices up to 0.5 um wide the generator's gate Via1 and Metal2 pad sit 0.12 um from the drain's (M2.b, V1.b), so those devices are drawn with ``viagate 0`` and Metal1 runs from the gate pad to a via stack clear of the strips. The drain strips of the 0.3 um devices hold only 0.063 um2 of Metal1 (M1.d) and are grown 0.1 um into the gap between the logic rows. A source bar came 0.165 um from a gate pad (M1.b) and now keeps to the strip's height, and every Via2 at the end of a 0.2 um Metal3 track gets a 0.3 um pad (M3.c1). With ``topc`` or ``botc`` off, the generator puts its bounding box, not its channel, at the box, so the script places each device on the midpoint of its D and S labels. With both contacts off there is no G label, so gates are joined by poly bridges in the top cell.
+
+Drawn latch: systematic offset from the wiring
+----------------------------------------------
+
+With no mismatch the first drawing read +2.73, +1.48 and +4.30 mV at tt, ss_cold and ff_hot, against -0.08 mV for the schematic (``signoff sim signoff/latch.toml latch_offset --corner tt --samples 0``, extracted). Adding to the extracted netlist the mirror-image difference of every coupling capacitor brought tt back to -0.08 mV, so the whole offset was the wiring's imbalance. The outputs are the sensitive nodes. clk_i coupled 0.655 fF to out_n and 0.580 fF to out_p, and that 0.075 fF alone was worth 4.4 mV, because the clock edge kicks the precharged outputs just as the evaluation starts. The input crossings (lat_p to node_n 0.080 fF, lat_n to node_p 0.019 fF) added about 0.8 mV. Magic's extraction couples edges up to about 8 um apart on this kit, so a strap saw wires well beyond its neighbours.
+
+Fix: the clock buffer moved to the ends of the logic row and the output buffers beside the tail, so the out risers drop straight onto their gates and clk_i runs along the bottom with a dummy left half. clk_i climbs the axis on Metal5 and the tail on Metal4. The cross-coupling is twisted on the axis, so each half mirrors the other, and the one crossing that cannot be mirrored sits under a vdd Metal1 shield and a vss Metal3 plate, with two small Metal1 dummies on out_p to match what out_n's crossing carries. vss shields run outside both input gate straps, and grounded Metal2 fins separate the lat_p gate pads from the node risers. The offset is now -0.08 mV at all three corners, and clk_i couples 0.146 and 0.147 fF to the two outputs (same command, extracted). The project's row ``latch_offset_systematic`` holds it within 1 mV at every corner. These dummies and shield offsets were sized from the extraction, so a change near the crossing must be rechecked with that row.

@@ -49,22 +49,4 @@ XMQP2 data_b data vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 XMQN1 data_b reset_b reset_mid vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMQN2 reset_mid data vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* estimated wire capacitance
-CW1 clk_b vss 1f
-CW2 clk_i vss 3f
-CW3 tail vss 1f
-CW4 node_p vss 1f
-CW5 node_n vss 1f
-CW6 out_p vss 2f
-CW7 out_n vss 2f
-CW8 set_x vss 1f
-CW9 reset_x vss 1f
-CW10 set_b vss 1f
-CW11 reset_b vss 1f
-CW12 set_mid vss 0.5f
-CW13 reset_mid vss 0.5f
-CW14 data vss 2f
-CW15 data_b vss 1f
-CW16 lat_p vss 2f
-CW17 lat_n vss 2f
 .ends latch

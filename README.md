@@ -1,6 +1,6 @@
 # MOSWUR
 
-MOSWUR is an 868 MHz on-off-keyed wake-up receiver macro for an SG13G2 microcontroller. It recovers a 1 Mb/s wake pattern at -45 dBm from a 50 ohm antenna port while the core sleeps, on a 1.08 to 1.32 V supply shared with the core. Every device is sg13_lv, and the circuit is hand-written SPICE on the IHP SG13G2 PDK. The RF core (LNA, its bias and the detector) is drawn in Magic from the kit's generators, and the receiver's sign-off rows run on its extracted netlist.
+MOSWUR is an 868 MHz on-off-keyed wake-up receiver macro for an SG13G2 microcontroller. It recovers a 1 Mb/s wake pattern at -45 dBm from a 50 ohm antenna port while the core sleeps, on a 1.08 to 1.32 V supply shared with the core. Every device is sg13_lv, and the circuit is hand-written SPICE on the IHP SG13G2 PDK. The RF core (LNA, its bias and the detector) and the latch are drawn in Magic from the kit's generators, and the receiver's sign-off rows run on their extracted netlists.
 
 The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate bias comes from a divider of rhigh and rppd that runs from vdd to a diode-connected replica of M1, so the gate tracks M1's threshold and rises with temperature by what holds gm, and the gain stays flat from -40 to 125 C. A pseudo-differential square-law detector with a matched replica branch turns the carrier into a differential envelope, and supply ripple reaches both branches alike. A two-stage AC-coupled baseband amplifier, whose bias reference is rhigh against rppd loads so that its gain rises with temperature, drives a StrongARM latch clocked at 4 MHz, and the bit is the latch sample nearest mid-bit. A small SystemVerilog test controller on a three-wire tester port selects what the test pad shows and counts latch ones.
 
@@ -17,7 +17,7 @@ The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate 
  │          shared tail (vdd - Vgs)/Rref, bypassed at RF, RD loads to vdd   │
  └──────────────────────────────────────────────── det_p, det_n ───────────┘
  det_p/n ─ 30 kHz ─ stage 1 ─ bb1_p/n ─ stage 2 ─ bb_p/n ─ 30 kHz ─ lat_p/n
- lat_p/n ─ latch (clock buffer, StrongARM, NAND SR latch) ─ data
+ lat_p/n ─ latch (drawn: clock buffer, StrongARM, NAND SR latch) ─ data
  vbias_f, bb_p ─ testmux (two transmission gates) ─ test_pad
  data, tst_clk, tst_din ─ test controller (RTL) ─ sel_bias, sel_bb, tst_dout
 ```
@@ -44,7 +44,7 @@ Every figure of the sign-off benches below comes from `signoff run signoff/moswu
 
 The thinnest margin is the supply rejection in the worst mismatch sample, 1.6 dB above the limit. The wider stage-2 pair of the hot-margin mend cost about 2.4 dB there (23.1 dB against 25.5 dB on the schematic before it, `signoff sim signoff/moswur.toml supply_rejection --samples 30`). The same 30 samples run at ss_cold, which the specification does not ask for, reach 15.5 dB (`signoff sim ... supply_rejection --corner tt,ss_cold,ff_hot`, extracted rfcore), so this is the first figure to improve. The tt -45 dBm burst took 276 s of ngspice analysis, and the whole `.ci/run` took 32 min 15 s of wall time on 8 cores (161 min of CPU time), of which the receiver's `signoff run` took 20 min for its rows and 3.4 min for its four planted faults.
 
-The decision margin is the smallest latch-input difference on the correct side at the decision edges. Its limit of 36 mV covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (25.2 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, schematic) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
+The decision margin is the smallest latch-input difference on the correct side at the decision edges. Its limit of 36 mV covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (24.7 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, extracted latch, against 25.2 mV on the schematic with the ramp bench before it) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
 
 On the drawn core the return loss is -24.3, -23.5 and -26.6 dB at tt, ss_cold and ff_hot with the off-core match retuned to 91 nH and 0.30 pF (`gain` in `signoff run signoff/rfcore.toml`, extracted). The block benches of `bench/blocks.toml` run on the schematic only, and their figures (detector current and step, LNA loading by the detector, baseband gain) are in doc/design_review.rst. The range crossings were run on the schematic before the core was drawn and the baseband changed, and have not been rerun since.
 
@@ -68,6 +68,21 @@ rfcore is drawn by one Magic script (`layout/rfcore.tcl`), with every device fro
 `signoff run signoff/rfcore.toml` finds no DRC error in the kit's deck and an LVS match, and its one row, the gain on the extracted core, holds at the three corners. Its planted fault (`tests/faults/quad_drain_via.patch`, a drain via one strap too high in the quad) is caught by LVS. The receiver's own planted circuit fault (`tests/faults/tail_filter_to_vdd.patch`, the baseband tail filter returned to vdd) takes the worst mismatch sample of the supply rejection from 25.5 to -2.6 dB (`signoff sim signoff/moswur.toml supply_rejection --corner tt --samples 30` in a patched copy, schematic, before the hot-margin mend), and both faults were caught in the CI run above. Two more faults are caught in the same run. The negative latch-input bias resistor returned to vss (`tests/faults/latch_bias_to_vss.patch`) takes the model's count of 256 clk from 128 to 256 ones, because the model bench measures the standing difference at the latch pins (`signoff sim signoff/moswur.toml model --corner tt` in a patched copy, extracted rfcore). A 32-clk command time-out in the controller (`tests/faults/command_timeout_32clk.patch`) gives 42 failures in the logic bench, all with the tester at the slow end of its range.
 
 The datasheet (`doc/datasheet.md`, written by `make datasheet` from the CI run above, the burst of `make sim` and the sweep records) collects these figures with its plots of gain against temperature, the match band, a burst at the latch input, the model's bit-error rate and the drawn core.
+
+## Drawn latch
+
+The latch is drawn by its own Magic script (`layout/latch.tcl`) in the same way. It holds no resistor, so it needs no KLayout step. The cell is 19.2 by 17.5 um (336 um2). The StrongARM core sits above one ptap strip and the logic row below it, so the input pair is kept away from the clock buffer and the SR latch.
+
+| Group | Placement |
+|---|---|
+| input pair | one row: dummy, MIP1 MIN1 MIN2 MIP2, dummy, with the four drains in the middle so that node_p and node_n have the same neighbours, and vss shields outside both gate straps |
+| regenerative pairs and precharge | mirror images about the cell's axis, with the cross-coupling twisted on the axis |
+| clock | the tail in two fingers on the axis, clk_i up the axis on Metal5, the clock buffer's two stages at the two ends of the logic row |
+| output buffers and SR latch | output buffers beside the tail, each under its own output, and the SR latch outside them |
+
+The outputs are the nodes that the wiring must keep equal. In the first drawing clk_i coupled 0.075 fF more to out_n than to out_p, and with no mismatch the latch read +2.73 mV at tt and +4.30 mV at ff_hot instead of the schematic's -0.08 mV (doc/design_notes.rst). As drawn now it reads -0.08 mV at all three corners, and the project's row `latch_offset_systematic` holds it within 1 mV (`signoff sim signoff/latch.toml latch_offset --corner tt,ss_cold,ff_hot --samples 0`, extracted).
+
+`signoff run signoff/latch.toml` finds no DRC error in the kit's deck and an LVS match, and its one row, the 3-sigma offset of 40 samples on the extracted latch at tt, is 19.4 mV against the specification's 40 mV. Its planted fault (`tests/faults/latch_input_finger.patch`, one finger of the positive input pair with its gate contact on the lat_n strap) is caught by LVS.
 
 ## Ports
 
@@ -143,7 +158,7 @@ The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simul
 | Path | Contents |
 |---|---|
 | spice/ | one block a file: lna, tcbias, detector, rfcore, bbamp, latch, testmux, moswur |
-| layout/ | Magic script that draws rfcore, and the KLayout step that adds the resistor layers Magic leaves out |
+| layout/ | Magic scripts that draw rfcore and the latch, and the KLayout step that adds the resistor layers Magic leaves out of rfcore |
 | rtl/ | test controller, its d_cosim wrapper, Icarus testbench, tst_dout reader for decks |
 | bench/ | sign-off benches, the off-core match, the controller's d_cosim instance |
 | bench/blocks/ | block benches for design work (`bench/blocks.toml`) |
@@ -171,4 +186,4 @@ and this installs what CI needs and passes the tests, which end in `signoff run`
 
     .ci/run
 
-`make layout pex` draws rfcore into build/layout/rfcore.gds and writes its capacitance-only extraction to build/extracted/rfcore.spice. `make test` is the test command that `.ci/run` calls. `make corners` runs the main benches at the three corners, and `make mc` the fixed-seed mismatch runs of the short benches. `make datasheet` writes doc/datasheet.md and doc/datasheet_*.png. It takes the whole `signoff run signoff/moswur.toml` in build/signoff/moswur (after `make test`), the burst of `make sim PIN=-45` and the records in runs/, and runs whichever is missing, which from a clean clone takes about an hour on two cores (`DATASHEET_JOBS=8` halves it).
+`make layout pex` draws rfcore and the latch into build/layout/ and writes their capacitance-only extractions to build/extracted/. `make test` is the test command that `.ci/run` calls. `make corners` runs the main benches at the three corners, and `make mc` the fixed-seed mismatch runs of the short benches. `make datasheet` writes doc/datasheet.md and doc/datasheet_*.png. It takes the whole `signoff run signoff/moswur.toml` in build/signoff/moswur (after `make test`), the burst of `make sim PIN=-45` and the records in runs/, and runs whichever is missing, which from a clean clone takes about an hour on two cores (`DATASHEET_JOBS=8` halves it).
