@@ -144,17 +144,24 @@ class Runs(unittest.TestCase):
             self.assertEqual((params["temp"], params["vdd"], params["pin_dbm"], params["ripple_vpp"]),
                              (27.0, 1.08, -45.0, 0.1))
 
-    def test_rfcore_netlist(self):
+    def test_block_netlist(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(datasheet.DatasheetError):
-                datasheet.rfcore_netlist(folder)
+                datasheet.netlist_words(folder)
+            self.assertIsNone(datasheet.block_netlist(folder, "rfcore"))
             write(os.path.join(folder, "netlists", "rfcore.schematic.spice"), "")
-            self.assertEqual(datasheet.rfcore_netlist(folder), "schematic")
+            self.assertEqual(datasheet.block_netlist(folder, "rfcore"), "schematic")
+            self.assertEqual(datasheet.netlist_words(folder), "schematic, no block extracted")
             write(os.path.join(folder, "netlists", "rfcore.spice"), "")
             with self.assertRaises(datasheet.DatasheetError):
-                datasheet.rfcore_netlist(folder)
+                datasheet.block_netlist(folder, "rfcore")
             os.remove(os.path.join(folder, "netlists", "rfcore.schematic.spice"))
-            self.assertEqual(datasheet.rfcore_netlist(folder), "extracted")
+            self.assertEqual(datasheet.block_netlist(folder, "rfcore"), "extracted")
+            self.assertEqual(datasheet.netlist_words(folder),
+                             "extracted rfcore, the other blocks from their schematics")
+            write(os.path.join(folder, "netlists", "latch.spice"), "")
+            self.assertEqual(datasheet.netlist_words(folder),
+                             "extracted rfcore and latch, the other blocks from their schematics")
 
     def burst(self, root, name, vdd, ripple, pin):
         run = os.path.join(root, name)
