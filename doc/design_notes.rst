@@ -159,3 +159,8 @@ Drawn latch: systematic offset from the wiring
 With no mismatch the first drawing read +2.73, +1.48 and +4.30 mV at tt, ss_cold and ff_hot, against -0.08 mV for the schematic (``signoff sim signoff/latch.toml latch_offset --corner tt --samples 0``, extracted). Adding to the extracted netlist the mirror-image difference of every coupling capacitor brought tt back to -0.08 mV, so the whole offset was the wiring's imbalance. The outputs are the sensitive nodes. clk_i coupled 0.655 fF to out_n and 0.580 fF to out_p, and that 0.075 fF alone was worth 4.4 mV, because the clock edge kicks the precharged outputs just as the evaluation starts. The input crossings (lat_p to node_n 0.080 fF, lat_n to node_p 0.019 fF) added about 0.8 mV. Magic's extraction couples edges up to about 8 um apart on this kit, so a strap saw wires well beyond its neighbours.
 
 Fix: the clock buffer moved to the ends of the logic row and the output buffers beside the tail, so the out risers drop straight onto their gates and clk_i runs along the bottom with a dummy left half. clk_i climbs the axis on Metal5 and the tail on Metal4. The cross-coupling is twisted on the axis, so each half mirrors the other, and the one crossing that cannot be mirrored sits under a vdd Metal1 shield and a vss Metal3 plate, with two small Metal1 dummies on out_p to match what out_n's crossing carries. vss shields run outside both input gate straps, and grounded Metal2 fins separate the lat_p gate pads from the node risers. The offset is now -0.08 mV at all three corners, and clk_i couples 0.146 and 0.147 fF to the two outputs (same command, extracted). The project's row ``latch_offset_systematic`` holds it within 1 mV at every corner. These dummies and shield offsets were sized from the extraction, so a change near the crossing must be rechecked with that row.
+
+Test pad: trapezoidal integration with the drawn latch
+------------------------------------------------------
+
+The first whole run with the drawn latch stopped the test-pad bench at ss_cold with "timestep too small" at 1.50138 us (trouble with node pad_b), 1.4 ns after a clock rise and before the carrier starts (``.ci/run`` on a clean clone). A run that saved the latch nodes showed both latches regenerating there, with receiver b's input at -0.55 mV and receiver a's within 10 uV of a tie, and the same event at 1.25 us had passed. A 0.5 ns step limit and gmin of 1e-11 stopped at the same point. Gear at reltol 1e-3 and trapezoidal integration damped with xmu = 0.45 both passed (shortened bias runs at ss_cold, schematic bbamp and testmux). Fix: the bench runs its carrier on gear at 1e-3. Gear damps the carrier, but the pad and its reference receiver share the run, so the errors compare equally damped signals. At tt and ff_hot, where the trapezoidal run had finished, they moved by at most 0.04 percentage points (baseband level at ff_hot -0.21% against -0.24%), and the baseband run takes about 90 s more a corner (``signoff sim signoff/moswur.toml testpad --corner tt,ss_cold,ff_hot`` against the ``.ci/run`` before, extracted rfcore and latch).

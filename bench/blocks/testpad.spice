@@ -15,8 +15,11 @@ MOSWUR test pad read through each mode's tester load, with the receiver behind t
 .csparam t_bias_off={t_bias_on+t_bias_hold}
 .csparam t_stop={t_bias_on+t_bias_hold+t_recover}
 
-* as in the burst deck, for the carrier
-.option method=trap reltol=1e-3 rshunt=1e12
+* Gear at 1e-3 for the carrier. With the drawn latch, trapezoidal integration stopped at ss_cold
+* with "timestep too small" while the latches regenerated after the clock edge at 1.5 us. Gear
+* damps the carrier (about 15% of the detector step in the burst deck), but the pad and its
+* reference receiver share the run, so the errors read here compare equally damped signals.
+.option method=gear reltol=1e-3 rshunt=1e12
 
 vdd vdd 0 {vdd}
 
