@@ -41,7 +41,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - A ramp ahead of the 30 kHz coupling reaches the latch as a constant, so the offset bench cannot flip large offsets.
      - medium
      - The drive goes to the DC side of the latch-input bias resistors. It was first a ramp up and down, and is now a bisection on a DC drive with each trial from its own operating point, which is 20 times faster (design notes, latch offset bench run time).
-     - ``latch_offset`` and the latch known-answer tests (``make latch-tests``): +20 mV in series with lat_p reads +19.92 mV, with lat_n -20.08 mV, twice the search range moves it by 0.00 mV, and a range that never flips gives no figure; 40 mismatch samples at tt give 22.0 mV at 3 sigma (schematic).
+     - ``latch_offset`` and the latch known-answer tests (``make latch-tests``): +20 mV in series with lat_p reads +19.92 mV, with lat_n -20.08 mV, twice the search range moves it by 0.00 mV, and a range that never flips gives no figure; 40 mismatch samples at tt give 22.0 mV at 3 sigma on the schematic, and 20.4 mV (``signoff run signoff/moswur.toml``) and 19.4 mV (``signoff run signoff/latch.toml``) on the extracted latch in ``.ci/run``.
    * - DR-7
      - An aborted tester command leaves the port out of frame until reset, and a tester clock idling high at reset release gives a false edge.
      - medium

@@ -24,15 +24,15 @@ The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate 
 
 ## Results
 
-Every figure of the sign-off benches below comes from `signoff run signoff/moswur.toml` inside the `.ci/run` of 2026-12-23 on a clean clone, with rfcore extracted (capacitance only) and bbamp, latch, testmux and the kit cells simulated from their schematics with junction areas. signoff's table labels these rows "met on the schematic" because the other blocks are not drawn. The model, logic, flow and test-pad rows of that run are in their own sections below.
+Every figure of the sign-off benches below comes from `signoff run signoff/moswur.toml` inside the `.ci/run` of 2026-12-24 on a clean clone, with rfcore and the latch extracted (capacitance only) and bbamp, testmux and the kit cells simulated from their schematics with junction areas. signoff's table labels these rows "met on the schematic" because bbamp and testmux are not drawn. The model, logic, flow and test-pad rows of that run are in their own sections below.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | burst bit errors at -45 dBm | 0 | 0 | 0 | 0 |
 | burst bit errors at -42 dBm, 100 mV 20 MHz ripple, both worst phases | 0 | 0 | 0 | |
 | burst bit errors at -51 dBm (stretch) | 0 | 0 | | |
-| decision margin at -45 dBm | at least 36 mV | 124.4 mV | 74.5 mV | 90.3 mV |
-| decision margin at ff, 1.08 V, 125 C | at least 36 mV | | | 46.2 mV |
+| decision margin at -45 dBm | at least 36 mV | 125.0 mV | 76.4 mV | 91.0 mV |
+| decision margin at ff, 1.08 V, 125 C | at least 36 mV | | | 45.7 mV |
 | supply current at -45 dBm | 500 uA | 282.3 uA | | |
 | ones counted over 0xA5 | 12 to 20 | 16 | | |
 | ones read by a tester polling at 71 kHz, 500 kHz, 909 kHz | 16 | 16, 16, 16 | | |
@@ -40,9 +40,10 @@ Every figure of the sign-off benches below comes from `signoff run signoff/moswu
 | gain variation, -40 to 125 C, worst supply | 1.5 dB (stretch 0.8) | | | 0.68 dB at 1.32 V (0.21 dB at best) |
 | supply rejection at 1 MHz | 20 dB | 32.9 dB | 34.1 dB | 29.7 dB |
 | supply rejection, worst of 30 mismatch samples | 20 dB | 21.6 dB | | |
-| latch offset, 3 sigma of 40 samples | 40 mV | 21.4 mV | | |
+| latch offset, 3 sigma of 40 samples | 40 mV | 20.4 mV | | |
+| latch offset with no mismatch (own row) | 1 mV | -0.08 mV | -0.08 mV | -0.08 mV |
 
-The thinnest margin is the supply rejection in the worst mismatch sample, 1.6 dB above the limit. The wider stage-2 pair of the hot-margin mend cost about 2.4 dB there (23.1 dB against 25.5 dB on the schematic before it, `signoff sim signoff/moswur.toml supply_rejection --samples 30`). The same 30 samples run at ss_cold, which the specification does not ask for, reach 15.5 dB (`signoff sim ... supply_rejection --corner tt,ss_cold,ff_hot`, extracted rfcore), so this is the first figure to improve. The tt -45 dBm burst took 276 s of ngspice analysis, and the whole `.ci/run` took 32 min 15 s of wall time on 8 cores (161 min of CPU time), of which the receiver's `signoff run` took 20 min for its rows and 3.4 min for its four planted faults.
+The thinnest margin is the supply rejection in the worst mismatch sample, 1.6 dB above the limit. The wider stage-2 pair of the hot-margin mend cost about 2.4 dB there (23.1 dB against 25.5 dB on the schematic before it, `signoff sim signoff/moswur.toml supply_rejection --samples 30`). The same 30 samples run at ss_cold, which the specification does not ask for, reach 15.5 dB (`signoff sim ... supply_rejection --corner tt,ss_cold,ff_hot`, extracted rfcore), so this is the first figure to improve. The tt -45 dBm burst took 428 s of ngspice analysis, and the whole `.ci/run` took 21 min 1 s of wall time on 8 cores and 123.7 min of CPU time (user and system), of which the receiver's `signoff run` took 16.8 min for its rows and 3.0 min for its four planted faults. The run before the latch was drawn took 32 min 15 s and 161 min. The latch offset's bisection (doc/design_notes.rst) took about 37 min of CPU out of the 40-sample row, and `make sim` now runs beside the tests.
 
 The decision margin is the smallest latch-input difference on the correct side at the decision edges. Its limit of 36 mV covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (24.7 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, extracted latch, against 25.2 mV on the schematic with the ramp bench before it) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
 
@@ -80,7 +81,7 @@ The latch is drawn by its own Magic script (`layout/latch.tcl`) in the same way.
 | clock | the tail in two fingers on the axis, clk_i up the axis on Metal5, the clock buffer's two stages at the two ends of the logic row |
 | output buffers and SR latch | output buffers beside the tail, each under its own output, and the SR latch outside them |
 
-The outputs are the nodes that the wiring must keep equal. In the first drawing clk_i coupled 0.075 fF more to out_n than to out_p, and with no mismatch the latch read +2.73 mV at tt and +4.30 mV at ff_hot instead of the schematic's -0.08 mV (doc/design_notes.rst). As drawn now it reads -0.08 mV at all three corners, and the project's row `latch_offset_systematic` holds it within 1 mV (`signoff sim signoff/latch.toml latch_offset --corner tt,ss_cold,ff_hot --samples 0`, extracted).
+The outputs are the nodes that the wiring must keep equal. In the first drawing clk_i coupled 0.075 fF more to out_n than to out_p, and with no mismatch the latch read +2.73 mV at tt and +4.30 mV at ff_hot instead of the schematic's -0.08 mV (doc/design_notes.rst). As drawn now it reads -0.08 mV at all three corners, and the project's row `latch_offset_systematic` holds it within 1 mV (`signoff sim signoff/latch.toml latch_offset --corner tt,ss_cold,ff_hot --samples 0`, extracted). It reads the same at the range crossings (slow cold transistors with fast passives, fast hot transistors with slow passives, and the latter at 1.08 V), run once outside CI on a scratch configuration with the crossing corners of `bench/blocks.toml`.
 
 `signoff run signoff/latch.toml` finds no DRC error in the kit's deck and an LVS match, and its one row, the 3-sigma offset of 40 samples on the extracted latch at tt, is 19.4 mV against the specification's 40 mV. Its planted fault (`tests/faults/latch_input_finger.patch`, one finger of the positive input pair with its gate contact on the lat_n strap) is caught by LVS.
 
@@ -114,13 +115,13 @@ Counting starts 5 clk after the clk edge that first samples the last opcode bit 
 
 ## Test pad
 
-The test pad shows vbias_f through its 0.8 Mohm filter or bb_p behind its 26 kohm loads and a transmission gate, so each mode states the tester load under which the reading is true within 1%. Figures are from `signoff sim signoff/moswur.toml testpad --corner tt,ss_cold,ff_hot` with rfcore extracted, a receiver behind the mux and its twin in normal mode as the reference.
+The test pad shows vbias_f through its 0.8 Mohm filter or bb_p behind its 26 kohm loads and a transmission gate, so each mode states the tester load under which the reading is true within 1%. Figures are from `signoff sim signoff/moswur.toml testpad --corner tt,ss_cold,ff_hot` with rfcore and the latch extracted, a receiver behind the mux and its twin in normal mode as the reference.
 
 | Mode (opcode) | Stated tester load | Reading at the pad (tt, ss_cold, ff_hot) |
 |---|---|---|
 | normal (000) | any; the pad is open | vbias_f and bb_p move by at most 0.03% and 0.09% with the pad held at either rail |
 | filtered bias (001) | source-measure unit forcing 0 A, or a meter on its 10 Gohm range, on 1 m of coax (1 Gohm and 100 pF, from 0 V), read at least 2 ms after the command | -0.11, -0.16, -0.04%; M1 within 1% of its current 0.66, 1.17, 0.34 ms after the command, and back within 0.07% 100 us after the mode ends |
-| positive baseband (010) | high-impedance active probe or load-board buffer, at least 10 Mohm and at most 1 pF | level -0.27, -0.29, -0.24%; bit step +0.11, -0.11, +0.50%; burst decided without error |
+| positive baseband (010) | high-impedance active probe or load-board buffer, at least 10 Mohm and at most 1 pF | level -0.25, -0.27, -0.21%; bit step +0.12, -0.04, +0.47%; burst decided without error |
 
 A common 1 Mohm active probe reads the baseband about 2.4% low, because it divides bb_p's own load, and 1% needs about 3 Mohm at the tip.
 
@@ -132,10 +133,10 @@ The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simul
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model against transistors at bb1, worst of the first four bits | 1.5 dB | 0.042 dB | 0.014 dB | 0.051 dB |
+| model against transistors at bb1, worst of the first four bits | 1.5 dB | 0.033 dB | 0.022 dB | 0.029 dB |
 | ones of 256 on the model at -45 dBm | 104 to 152 | 128 | 128 | 128 |
 
-(`signoff sim signoff/moswur.toml model --corner tt,ss_cold,ff_hot`, extracted rfcore, bbamp and latch schematic.) The model's noise is a seeded estimate from `.noise` at bb1, weighted by the latch coupling's high-pass, and the latch adds its own kT/C on 10 fF a side (DR-28). Neither is a periodic noise analysis, which ngspice does not have. The bb1 noise is 2.5, 2.2 and 2.5 mV rms at tt, ss_cold and ff_hot (same runs), and by a hand estimate from the sizes most of it is the kT/C noise of the detector gates through their 22 kohm bias resistors.
+(The model bench in the `.ci/run` named under Results, extracted rfcore and latch, bbamp schematic.) The model's noise is a seeded estimate from `.noise` at bb1, weighted by the latch coupling's high-pass, and the latch adds its own kT/C on 10 fF a side (DR-28). Neither is a periodic noise analysis, which ngspice does not have. The bb1 noise is 2.5, 2.2 and 2.5 mV rms at tt, ss_cold and ff_hot (same runs), and by a hand estimate from the sizes most of it is the kT/C noise of the detector gates through their 22 kohm bias resistors.
 
 `make sweep` runs the model from -60 to -40 dBm in 1 dB steps with 0xA55A after a 12-bit preamble, 1,000 bursts a step, each from rest, at tt, ss_cold and ff_hot with fixed seeds, and writes the bit-error rate and the sensitivity at a rate of 1e-3 to `runs/sweep_CORNER.md`. With the three model-bench runs that make its parameter files it took 7.5 minutes on 8 cores, so CI does not run it. The recorded sweep puts the sensitivity at a bit-error rate of 1e-3 at -50.8 dBm at tt, -51.0 dBm at ss_cold and -48.0 dBm at ff_hot (model, `runs/`), so -45 dBm has 3 dB to spare at the hot corner. No error was counted at -45 dBm in 16,000 bits at any corner.
 
