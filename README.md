@@ -68,7 +68,7 @@ rfcore is drawn by one Magic script (`layout/rfcore.tcl`), with every device fro
 
 `signoff run signoff/rfcore.toml` finds no DRC error in the kit's deck and an LVS match, and its one row, the gain on the extracted core, holds at the three corners. Its planted fault (`tests/faults/quad_drain_via.patch`, a drain via one strap too high in the quad) is caught by LVS. The receiver's own planted circuit fault (`tests/faults/tail_filter_to_vdd.patch`, the baseband tail filter returned to vdd) takes the worst mismatch sample of the supply rejection from 25.5 to -2.6 dB (`signoff sim signoff/moswur.toml supply_rejection --corner tt --samples 30` in a patched copy, schematic, before the hot-margin mend), and both faults were caught in the CI run above. Two more faults are caught in the same run. The negative latch-input bias resistor returned to vss (`tests/faults/latch_bias_to_vss.patch`) takes the model's count of 256 clk from 128 to 256 ones, because the model bench measures the standing difference at the latch pins (`signoff sim signoff/moswur.toml model --corner tt` in a patched copy, extracted rfcore). A 32-clk command time-out in the controller (`tests/faults/command_timeout_32clk.patch`) gives 42 failures in the logic bench, all with the tester at the slow end of its range.
 
-The datasheet (`doc/datasheet.md`, written by `make datasheet` from the CI run above, the burst of `make sim` and the sweep records) collects these figures with its plots of gain against temperature, the match band, a burst at the latch input, the model's bit-error rate and the drawn core.
+The datasheet (`doc/datasheet.md`, written by `make datasheet` from the CI run above, the burst of `make sim` and the sweep records) collects these figures with its plots of gain against temperature, the match band, a burst at the latch input, the model's bit-error rate, the drawn core and the drawn latch.
 
 ## Drawn latch
 
