@@ -1,4 +1,5 @@
-# Drawn blocks: Magic draws each from its script, KLayout adds the resistor layers Magic leaves out
+# Drawn blocks: Magic draws each from its script, and a block with poly resistors gets the
+# layers Magic leaves out from its KLayout step (layout/CELL_layers.py)
 .PHONY: layout pex
 
 PDK_ROOT ?= /opt/pdk
@@ -15,15 +16,9 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< \
 	  < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+	if [ -f layout/$*_layers.py ]; then $(PYTHON_EXE) layout/$*_layers.py $@; fi
 
-# rfcore holds rppd and rhigh
-build/layout/rfcore.gds: layout/rfcore.tcl layout/rfcore_layers.py
-	rm -f $@
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/rfcore.tcl \
-	  < /dev/null > build/layout/rfcore.log 2>&1 || { tail -20 build/layout/rfcore.log; exit 1; }
-	test -s $@ || { tail -20 build/layout/rfcore.log; exit 1; }
-	$(PYTHON_EXE) layout/rfcore_layers.py $@
+build/layout/rfcore.gds: layout/rfcore_layers.py
 
 pex: layout
 	$(SIGNOFF) extract signoff/rfcore.toml rfcore
