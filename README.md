@@ -43,7 +43,7 @@ Every figure of the sign-off benches below comes from `signoff run signoff/moswu
 | latch offset, 3 sigma of 40 samples | 40 mV | 20.4 mV | | |
 | latch offset with no mismatch (own row) | 1 mV | -0.08 mV | -0.08 mV | -0.08 mV |
 
-The thinnest margin is the supply rejection in the worst mismatch sample, 1.6 dB above the limit. The wider stage-2 pair of the hot-margin mend cost about 2.4 dB there (23.1 dB against 25.5 dB on the schematic before it, `signoff sim signoff/moswur.toml supply_rejection --samples 30`). The same 30 samples run at ss_cold, which the specification does not ask for, reach 15.5 dB (`signoff sim ... supply_rejection --corner tt,ss_cold,ff_hot`, extracted rfcore), so this is the first figure to improve. The tt -45 dBm burst took 428 s of ngspice analysis, and the whole `.ci/run` took 21 min 1 s of wall time on 8 cores and 123.7 min of CPU time (user and system), of which the receiver's `signoff run` took 16.8 min for its rows and 3.0 min for its four planted faults. The run before the latch was drawn took 32 min 15 s and 161 min. The latch offset's bisection (doc/design_notes.rst) took about 37 min of CPU out of the 40-sample row, and `make sim` now runs beside the tests.
+The thinnest margin is the supply rejection in the worst mismatch sample, 1.6 dB above the limit. The wider stage-2 pair of the hot-margin mend cost about 2.4 dB there (23.1 dB against 25.5 dB on the schematic before it, `signoff sim signoff/moswur.toml supply_rejection --samples 30`). The same 30 samples run at ss_cold, which the specification does not ask for, reach 15.5 dB (`signoff sim ... supply_rejection --corner tt,ss_cold,ff_hot`, extracted rfcore), so this is the first figure to improve. In the last `.ci/run` on a clean clone (2026-12-24, the same figures) the tt -45 dBm burst took 370 s of ngspice analysis, and the whole run took 18 min 27 s of wall time on 8 cores and 106.9 min of CPU time (user and system), of which the receiver's `signoff run` took 14.6 min for its rows and 2.7 min for its four planted faults. The run before it, with only the layout rule of the Makefile different, took 21 min 1 s and 123.7 min, so the CPU time varies by about 15% from run to run. The run before the latch was drawn took 32 min 15 s and 161 min. The latch offset's bisection (doc/design_notes.rst) took about 37 min of CPU out of the 40-sample row, and `make sim` now runs beside the tests.
 
 The decision margin is the smallest latch-input difference on the correct side at the decision edges. Its limit of 36 mV covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (24.7 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, extracted latch, against 25.2 mV on the schematic with the ramp bench before it) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
 
