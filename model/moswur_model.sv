@@ -208,8 +208,14 @@ module moswur_model #(
 
   initial begin
     string path;
+    real part_offset_mv;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "model: no +params=FILE");
     read_params(path);
+    // A part's random latch offset, which no block simulation at a nominal corner holds
+    if ($value$plusargs("offset_mv=%f", part_offset_mv)) begin
+      latch_offset += part_offset_mv / 1000.0;
+      $display("model: latch threshold %.4f mV with the part's offset", 1000.0 * latch_offset);
+    end
     noise_on = $test$plusargs("noise") ? 1 : 0;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     random_state = {32'h9e3779b9, seed[31:0]};

@@ -59,17 +59,36 @@ def high_pass_corner(frequency, response):
 
 
 def band_pass(frequency, response):
-    """Pass-band gain with its sign, and the low and high -3 dB frequencies."""
+    """Gain, low and high corners of G (jf/fl) / (1 + jf/fl) / (1 + jf/fh).
+
+    Its inverse is (1 + fl/fh) / G + j (f/fh - fl/f) / G, so over the pass band the real part
+    of 1/H is a constant c and the imaginary part is a f - b / f. A least-squares fit of a and
+    b and the mean of c give the three exactly, where the -3 dB points of the magnitude would
+    read the gain low and the corners apart once they come within a decade or two.
+    """
     _check(frequency, response)
     magnitude = [abs(h) for h in response]
     peak = max(range(len(magnitude)), key=magnitude.__getitem__)
-    level = magnitude[peak] / math.sqrt(2)
-    low = _crossing(frequency, magnitude, level, peak, -1)
-    high = _crossing(frequency, magnitude, level, peak, 1)
-    gain = magnitude[peak] if response[peak].real >= 0 else -magnitude[peak]
-    if gain < 0:
+    if response[peak].real < 0:
         raise FitError("the stage inverts, and the model takes every stage as non-inverting")
-    return gain, low, high
+    band = [k for k in range(len(frequency)) if magnitude[k] >= magnitude[peak] / 2]
+    if band[0] == 0 or band[-1] == len(frequency) - 1 or len(band) < 3:
+        raise FitError("the pass band reaches the end of the swept range")
+    inverse = [1 / response[k] for k in band]
+    c = sum(h.real for h in inverse) / len(inverse)
+    # normal equations of a f - b / f
+    ff = sum(frequency[k] ** 2 for k in band)
+    gg = sum(frequency[k] ** -2 for k in band)
+    fy = sum(frequency[k] * h.imag for k, h in zip(band, inverse))
+    gy = sum(h.imag / frequency[k] for k, h in zip(band, inverse))
+    determinant = ff * gg - len(band) ** 2
+    a = (fy * gg - gy * len(band)) / determinant
+    b = (fy * len(band) - gy * ff) / determinant
+    discriminant = c * c - 4 * a * b
+    if not (a > 0 and b > 0 and c > 0 and discriminant >= 0):
+        raise FitError("the response is no first-order band pass")
+    gain = (c - math.sqrt(discriminant)) / (2 * a * b)
+    return gain, b * gain, 1 / (a * gain)
 
 
 def noise_process(frequency, density, high_pass_hz, at=1e6):
@@ -121,6 +140,26 @@ def agreement_db(model, transistor):
         if difference > worst:
             worst, worst_bit = difference, k
     return worst, worst_bit
+
+
+def level_errors(text, dbm):
+    """(bits, errors) of the model sweep's one line at dbm."""
+    found = [(int(bits), int(errors)) for level, bits, errors in
+             re.findall(r"^sweep pin_dbm (-?\d+(?:\.\d+)?) bits (\d+) errors (\d+)$", text, re.M)
+             if abs(float(level) - dbm) < 1e-6]
+    if len(found) != 1:
+        raise FitError(f"the model printed {len(found)} sweep lines at {dbm:g} dBm")
+    bits, errors = found[0]
+    if bits == 0 or errors > bits:
+        raise FitError(f"impossible counts at {dbm:g} dBm: {errors} errors of {bits} bits")
+    return bits, errors
+
+
+def worse_errors(first, second):
+    """Bits and the larger error count of two runs of equal length."""
+    if first[0] != second[0]:
+        raise FitError(f"runs of {first[0]} and {second[0]} bits cannot be compared")
+    return first[0], max(first[1], second[1])
 
 
 def printed_count(text, name):

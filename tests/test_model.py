@@ -92,6 +92,21 @@ class ModelTests(unittest.TestCase):
                                value / 2 if name == "bb1_low_hz" else value)
         self.assertGreater(self.agreement(params), 1.5)
 
+    def test_part_offset_adds_to_the_threshold(self):
+        params = edited_params(self.folder.name, "threshold.txt", lambda name, value:
+                               0.0015 if name == "latch_offset" else value)
+        result = run(self.bench, params, "+mode=samples", "+offset_mv=-12.5")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertRegex(result.stdout, r"latch threshold -11\.0000 mV")
+
+    def test_part_offset_sign_moves_the_count(self):
+        counts = []
+        for offset in ["+offset_mv=2000", "+offset_mv=-2000"]:
+            result = run(self.bench, os.path.join(CASES, "model_params_tt.txt"), "+mode=count", offset)
+            self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+            counts.append(model_fit.printed_count(result.stdout, "count_ones_256"))
+        self.assertEqual(counts, [256, 0])
+
     def refused(self, params, message):
         result = run(self.bench, params, "+mode=samples")
         self.assertNotEqual(result.returncode, 0)

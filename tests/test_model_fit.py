@@ -37,6 +37,19 @@ class Corners(unittest.TestCase):
         self.assertAlmostEqual(low / 30e3, 1, delta=0.01)
         self.assertAlmostEqual(high / 20e6, 1, delta=0.01)
 
+    def test_band_pass_with_close_corners(self):
+        for gain, low, high in [(4.6, 50e3, 0.8e6), (5.4, 30e3, 1.1e6), (2.0, 100e3, 0.4e6)]:
+            response = [band(f, gain, low, high) for f in FREQUENCY]
+            fitted = model_fit.band_pass(FREQUENCY, response)
+            for value, known in zip(fitted, (gain, low, high)):
+                self.assertAlmostEqual(value / known, 1, delta=0.002)
+
+    def test_band_pass_off_the_range_or_not_a_band_fails(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.band_pass(FREQUENCY, [band(f, 5.6, 300, 20e6) for f in FREQUENCY])
+        with self.assertRaises(model_fit.FitError):
+            model_fit.band_pass(FREQUENCY, [first_order(f, 1e6) for f in FREQUENCY])
+
     def test_inverting_stage_fails(self):
         response = [band(f, -5.6, 30e3, 20e6) for f in FREQUENCY]
         with self.assertRaises(model_fit.FitError):
@@ -133,6 +146,27 @@ class Reading(unittest.TestCase):
             model_fit.printed_count("count_ones_256 = x\n", "count_ones_256")
         with self.assertRaises(model_fit.FitError):
             model_fit.printed_count("count_ones_256 = 1\ncount_ones_256 = 2\n", "count_ones_256")
+
+    def test_level_errors(self):
+        text = ("sweep pin_dbm -47.0 bits 16000 errors 40\n"
+                "sweep pin_dbm -46.0 bits 16000 errors 9\nmodel run complete\n")
+        self.assertEqual(model_fit.level_errors(text, -46.0), (16000, 9))
+        self.assertEqual(model_fit.level_errors(text, -47.0), (16000, 40))
+
+    def test_level_errors_missing_twice_or_impossible_fail(self):
+        for text in ["sweep pin_dbm -47.0 bits 16000 errors 40\n",
+                     "sweep pin_dbm -46.0 bits 16000 errors 9x\n",
+                     "sweep pin_dbm -46.0 bits 16000 errors 9\nsweep pin_dbm -46.0 bits 16000 errors 9\n",
+                     "sweep pin_dbm -46.0 bits 16 errors 17\n",
+                     "sweep pin_dbm -46.0 bits 0 errors 0\n"]:
+            with self.assertRaises(model_fit.FitError):
+                model_fit.level_errors(text, -46.0)
+
+    def test_worse_errors_in_both_orders(self):
+        self.assertEqual(model_fit.worse_errors((16000, 5), (16000, 9)), (16000, 9))
+        self.assertEqual(model_fit.worse_errors((16000, 9), (16000, 5)), (16000, 9))
+        with self.assertRaises(model_fit.FitError):
+            model_fit.worse_errors((16000, 5), (8000, 9))
 
     def test_parameters_refuse_bad_values(self):
         params = model_fit.Parameters()
