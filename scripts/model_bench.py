@@ -2,6 +2,7 @@
 """Model bench: block simulations at the corner, the model's parameter file, the model
 against a transistor transient at bb1, and the model's 256-clk count."""
 
+import argparse
 import math
 import os
 import re
@@ -22,6 +23,9 @@ FIRST_BIT_S = 2e-6
 BIT_S = 1e-6
 LATCH_CAP_F = 10e-15
 NOISE_SEED = 7
+PART_DBM = -46.0
+PART_BURSTS = 1000
+PART_SEEDS = {"plus": 11, "minus": 12}
 
 
 class BenchError(Exception):
@@ -306,25 +310,46 @@ rusage totaltime
     return [printed(text, f"bb1_mid_{k}") for k in range(len(COMPARE_BITS))]
 
 
-# The model in Icarus
-def model_run(run, params, arguments, name):
-    build = run["dir"] / "model.vvp"
-    if not build.exists():
-        sources = [ROOT / "model/moswur_model.sv", ROOT / "rtl/test_controller.sv",
-                   ROOT / "model/tb_model.sv"]
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(build)] + [str(s) for s in sources],
-                                  capture_output=True, text=True)
-        if compiled.returncode != 0:
-            raise BenchError("model does not compile: " + compiled.stderr[-500:])
-    result = subprocess.run(["vvp", "-n", str(build), f"+params={params}"] + arguments,
-                            capture_output=True, text=True)
+# The model in Verilator, built once a run
+def model_binary(run):
+    folder = run["dir"] / "verilator"
+    built = subprocess.run([str(ROOT / "model/verilate.sh"), str(folder)], capture_output=True, text=True)
+    if built.returncode != 0:
+        raise BenchError("model does not build: " + (built.stdout + built.stderr)[-500:])
+    return folder / "tb_model"
+
+
+def model_run(run, binary, params, arguments, name):
+    result = subprocess.run([str(binary), f"+params={params}"] + arguments, capture_output=True, text=True)
     (run["dir"] / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "model run complete" not in result.stdout:
         raise BenchError(f"model run {name} failed: " + (result.stdout + result.stderr)[-500:])
     return result.stdout
 
 
+# A part with its latch offset at either sign, bursts of 0xA55A after a 12-bit preamble
+def part_errors(run, binary, params, offset_mv):
+    errors = {}
+    for sign, seed in PART_SEEDS.items():
+        offset = offset_mv if sign == "plus" else -offset_mv
+        text = model_run(run, binary, params,
+                         ["+mode=sweep", f"+from={PART_DBM}", f"+to={PART_DBM}", "+step=1",
+                          f"+bursts={PART_BURSTS}", "+noise", f"+seed={seed}", f"+offset_mv={offset}"],
+                         f"model_part_{sign}")
+        errors[sign] = model_fit.level_errors(text, PART_DBM)
+    return errors
+
+
 def main():
+    options = argparse.ArgumentParser(description=__doc__)
+    options.add_argument("--part-offset-mv", type=float, required=True,
+                         help="latch offset of the part whose bit errors are counted, both signs; "
+                              "a row's part_offset_mv takes its place")
+    part_offset_mv = options.parse_args().part_offset_mv
+    if os.environ.get("SIGNOFF_PART_OFFSET_MV"):
+        part_offset_mv = float(os.environ["SIGNOFF_PART_OFFSET_MV"])
+    if not part_offset_mv > 0:
+        raise BenchError("the part's latch offset must be above zero")
     run = corner()
     gate = gate_node(run["netlist"])
 
@@ -361,11 +386,14 @@ def main():
     path = run["dir"] / "model_params.txt"
     params.write(path, "model bench at " + os.environ.get("SIGNOFF_CORNER", "?"))
 
-    samples = model_fit.mid_bit_samples(model_run(run, path, ["+mode=samples"], "model_samples"))
+    binary = model_binary(run)
+    samples = model_fit.mid_bit_samples(model_run(run, binary, path, ["+mode=samples"], "model_samples"))
     transistor = transient_run(run, -45.0)
     agreement, worst_bit = model_fit.agreement_db(samples[:len(COMPARE_BITS)], transistor)
-    count_text = model_run(run, path, ["+mode=count", "+noise", f"+seed={NOISE_SEED}"], "model_count")
+    count_text = model_run(run, binary, path, ["+mode=count", "+noise", f"+seed={NOISE_SEED}"],
+                           "model_count")
     count = model_fit.printed_count(count_text, "count_ones_256")
+    part = part_errors(run, binary, path, part_offset_mv)
 
     kelvin = run["temp"] + 273.15
     latch_noise = math.sqrt(2 * 1.380649e-23 * kelvin / LATCH_CAP_F)
@@ -385,6 +413,14 @@ def main():
     print(f"agreement_worst_bit = {worst_bit}")
     print(f"agreement_db = {agreement:.3f}")
     print(f"count_ones_256 = {count}")
+    bits, worst = model_fit.worse_errors(part["plus"], part["minus"])
+    print(f"part_offset_mv = {part_offset_mv:g}")
+    print(f"part_errors_plus = {part['plus'][1]}")
+    print(f"part_errors_minus = {part['minus'][1]}")
+    print(f"part_bits = {bits}")
+    print(f"part_errors = {worst}")
+    print(f"note: part_errors is the worse sign of a part with its latch offset at "
+          f"+-{part_offset_mv:g} mV, in bursts of 0xA55A after a 12-bit preamble at {PART_DBM:g} dBm")
 
 
 if __name__ == "__main__":
