@@ -3,43 +3,55 @@
 MODEL_SOURCES := model/moswur_model.sv rtl/test_controller.sv model/tb_model.sv
 MODEL_BINARY := build/model/verilator/tb_model
 MODEL_DEPENDS := $(wildcard spice/*.spice) bench/match.spice scripts/model_bench.py scripts/model_fit.py \
-  $(MODEL_SOURCES) signoff/moswur.toml
-SWEEP_CORNERS := tt ss_cold ff_hot
+  $(MODEL_SOURCES) model/verilate.sh signoff/moswur.toml
+SWEEP_CONDITIONS := tt ss_cold ff_hot hot_low
 SWEEP_BURSTS ?= 1000
 MODE ?= count
 
-.PHONY: sweep tester model-params
+.PHONY: sweep tester model-params latch-offsets
 
 # Verilator runs the sweep about fifty times faster than Icarus.
-$(MODEL_BINARY): $(MODEL_SOURCES)
-	rm -rf build/model/verilator; mkdir -p build/model
-	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style --top-module tb_model \
-	  -Mdir build/model/verilator -o tb_model $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
-	  || { tail -20 build/model/verilator.log; exit 1; }
+$(MODEL_BINARY): $(MODEL_SOURCES) model/verilate.sh
+	model/verilate.sh build/model/verilator
 
-# The model bench at one corner, for its parameter file
+# hot_low is ff_hot at the low supply, where the conversion after the LNA is lowest. signoff
+# also runs a row's own conditions, so the parameters are taken from the run at the plain ones.
+condition = --corner $(if $(filter hot_low,$(1)),ff_hot --at vdd=1.08,$(1))
+condition_folder = $(if $(filter hot_low,$(1)),ff_hot_vdd_1.08,$(1))
+
+# The model bench at one condition, for its parameter file
 build/model/params/%.txt: $(MODEL_DEPENDS) | layout
 	@mkdir -p build/model/params
-	$(SIGNOFF) sim $(CONFIG) model --corner $* --out build/model/bench_$* || true
-	cp build/model/bench_$*/spec/model/$*/model_params.txt $@
+	rm -rf build/model/bench_$*
+	$(SIGNOFF) sim $(CONFIG) model $(call condition,$*) --out build/model/bench_$* || true
+	cp build/model/bench_$*/spec/model/$(call condition_folder,$*)/model_params.txt $@
 
-model-params: $(foreach corner,$(SWEEP_CORNERS),build/model/params/$(corner).txt)
+# 40 mismatch samples of the latch offset at one condition, for the 3-sigma parts
+build/model/offsets/%.csv: $(wildcard spice/*.spice) bench/latch_offset.spice signoff/moswur.toml | layout
+	@mkdir -p build/model/offsets
+	rm -rf build/model/offset_$*
+	$(SIGNOFF) sim $(CONFIG) latch_offset $(call condition,$*) --samples 40 --out build/model/offset_$* || true
+	cp build/model/offset_$*/spec/values.csv $@
 
-# One fixed seed a corner
+model-params: $(foreach condition,$(SWEEP_CONDITIONS),build/model/params/$(condition).txt)
+latch-offsets: $(foreach condition,$(SWEEP_CONDITIONS),build/model/offsets/$(condition).csv)
+
+# One fixed seed a condition
 SWEEP_SEED_tt := 1
 SWEEP_SEED_ss_cold := 2
 SWEEP_SEED_ff_hot := 3
-sweep_command = $(MODEL_BINARY) +params=build/model/params/$(1).txt +mode=sweep +from=-60 +to=-40 +step=1 +bursts=$(SWEEP_BURSTS) +noise +seed=$(SWEEP_SEED_$(1))
+SWEEP_SEED_hot_low := 4
 
-# Records go to runs/, failed runs too, and the target fails with any of them.
-sweep: $(MODEL_BINARY) model-params
+# Each condition sweeps the part with no latch offset and the parts at its two 3-sigma
+# bounds. Records go to runs/, failed runs too, and the target fails with any of them.
+sweep: $(MODEL_BINARY) model-params latch-offsets
 	@mkdir -p runs build/model
-	@$(foreach corner,$(SWEEP_CORNERS),( $(call sweep_command,$(corner)) > build/model/sweep_$(corner).log 2>&1; \
-	  echo $$? > build/model/sweep_$(corner).status ) & ) wait
-	@failed=0; $(foreach corner,$(SWEEP_CORNERS),python3 scripts/sweep_record.py build/model/sweep_$(corner).log \
-	  runs/sweep_$(corner).md --corner $(corner) --command "$(call sweep_command,$(corner))" \
-	  --status $$(cat build/model/sweep_$(corner).status) --params build/model/params/$(corner).txt || failed=1;) \
-	exit $$failed
+	@$(foreach condition,$(SWEEP_CONDITIONS),( python3 scripts/model_sweep.py $(condition) \
+	  --binary $(MODEL_BINARY) --params build/model/params/$(condition).txt \
+	  --offsets build/model/offsets/$(condition).csv --seed $(SWEEP_SEED_$(condition)) \
+	  --bursts $(SWEEP_BURSTS); echo $$? > build/model/sweep_$(condition).status ) & ) wait
+	@failed=0; $(foreach condition,$(SWEEP_CONDITIONS),test "$$(cat build/model/sweep_$(condition).status)" = 0 \
+	  || failed=1;) exit $$failed
 
 tester: $(MODEL_BINARY) build/model/params/tt.txt
 	$(MODEL_BINARY) +params=build/model/params/tt.txt +mode=tester +tester=$(MODE) +pin=$(PIN) +noise +seed=1

@@ -4,7 +4,14 @@ import sys
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import model_sweep  # noqa: E402
 import sweep_record  # noqa: E402
+
+VALUES = """row,where,value,unit,netlist
+latch_offset,"tt, 3sigma of 40 samples",{low},mV,extracted
+latch_offset,"tt, 3sigma of 40 samples",{high},mV,extracted
+latch_offset_systematic,tt,-0.078125,mV,extracted
+"""
 
 
 def sweep_text(rows, complete=True):
@@ -50,6 +57,28 @@ class Sensitivity(unittest.TestCase):
                      sweep_text([(-52, 1000, 1), (-52, 1000, 0)])]:
             with self.assertRaises(sweep_record.RecordError):
                 sweep_record.read_sweep(text)
+
+
+class OffsetRecord(unittest.TestCase):
+    def test_header_names_the_offset_and_the_condition(self):
+        levels = sweep_record.read_sweep(sweep_text([(-47, 16000, 40), (-46, 16000, 9)]))
+        text, _ = sweep_record.record(levels, "hot_low", "tb_model", 0, "params.txt", (-18.96, "values.csv"))
+        self.assertTrue(text.startswith("# Model sweep at hot_low with a latch offset of -18.96 mV:"))
+        self.assertIn("model bench at ff_hot at 1.08 V", text)
+        self.assertIn("3-sigma bound of 40 mismatch samples of the extracted latch (values.csv)", text)
+
+
+class OffsetBounds(unittest.TestCase):
+    def test_known_bounds_in_either_order(self):
+        self.assertEqual(model_sweep.offset_bounds(VALUES.format(low=-18.96, high=20.41)), (-18.96, 20.41))
+        self.assertEqual(model_sweep.offset_bounds(VALUES.format(low=20.41, high=-18.96)), (-18.96, 20.41))
+
+    def test_missing_garbled_or_one_sided_fail(self):
+        one = "\n".join(VALUES.format(low=-18.96, high=20.41).splitlines()[:2]) + "\n"
+        for text in [one, VALUES.format(low="x", high=20.41), VALUES.format(low=2.0, high=20.41),
+                     VALUES.format(low=-18.96, high=20.41).replace(",mV,", ",V,"), ""]:
+            with self.assertRaises(model_sweep.SweepError):
+                model_sweep.offset_bounds(text)
 
 
 if __name__ == "__main__":
