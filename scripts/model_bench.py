@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block simulations at the corner, the model's parameter file, the model
-against a transistor transient at bb1, and the model's 256-clk count."""
+against a transistor transient at bb1, the model's 256-clk count, and the bit errors of a
+part whose latch sits at a given offset."""
 
 import argparse
 import math
