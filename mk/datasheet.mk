@@ -12,8 +12,9 @@ SIGNOFF_RESULTS := build/signoff/moswur/spec/table.md
 datasheet: layout cosim
 	@test -f $(SIGNOFF_RESULTS) || { $(SIGNOFF) run $(CONFIG) -j $(DATASHEET_JOBS) || true; }
 	@python3 scripts/datasheet.py --check-burst 2>/dev/null || { $(MAKE) sim PIN=-45 || true; }
-	@test -f runs/sweep_tt.md -a -f runs/sweep_ss_cold.md -a -f runs/sweep_ff_hot.md \
-	  || { $(MAKE) sweep || true; }
+	@for record in $(foreach condition,$(SWEEP_CONDITIONS),runs/sweep_$(condition).md \
+	  runs/sweep_$(condition)_offset_low.md runs/sweep_$(condition)_offset_high.md); do \
+	  test -f $$record || { $(MAKE) sweep || true; break; }; done
 	$(SIGNOFF) sim bench/datasheet.toml temperature frequency --corner $(DATASHEET_CORNERS) \
 	  -j $(DATASHEET_JOBS) --out build/datasheet
 	$(PYTHON_EXE) scripts/datasheet.py --layout

@@ -186,6 +186,19 @@ def match_band(rows, level=MATCH_LEVEL_DB, centre=CENTRE_HZ):
 RECORD_ROW = re.compile(r"^\| (-?\d+(?:\.\d+)?) \| (\d+) \| (\d+) \| (\S+) \|$")
 
 
+SWEEP_CONDITIONS = CORNERS + ("hot_low",)
+SWEEP_PARTS = ("_offset_low", "_offset_high")
+RECORD_OFFSET = re.compile(r"^# Model sweep at \S+ with a latch offset of (-?\d+(?:\.\d+)?) mV:")
+
+
+def record_offset(path):
+    """The latch offset in mV that a 3-sigma part's record names in its first line."""
+    match = RECORD_OFFSET.match(read_text(path).split("\n", 1)[0])
+    if not match:
+        raise DatasheetError(f"{path}: no latch offset in its first line")
+    return float(match.group(1))
+
+
 def read_sweep_record(path, corner):
     """(command, levels, sensitivity) from a runs/sweep_CORNER.md record."""
     text = read_text(path)
@@ -665,6 +678,11 @@ def write_datasheet(signoff_run, out="doc/datasheet.md", config="signoff/moswur.
     frequency = {corner: read_frequency(os.path.join(BENCH_RUN, "spec", "frequency", corner,
                                                      "frequency.txt")) for corner in CORNERS}
     records = {corner: read_sweep_record(f"runs/sweep_{corner}.md", corner) for corner in CORNERS}
+    parts = {}
+    for condition in SWEEP_CONDITIONS:
+        for part in SWEEP_PARTS:
+            path = f"runs/sweep_{condition}{part}.md"
+            parts[condition, part] = (record_offset(path), read_sweep_record(path, condition)[2])
     burst_run = find_burst_run()
     burst = read_burst(burst_run)
     burst_netlist = netlist_words(os.path.dirname(os.path.dirname(os.path.dirname(burst_run))))
@@ -835,6 +853,17 @@ def write_datasheet(signoff_run, out="doc/datasheet.md", config="signoff/moswur.
     for corner, (_, levels, sensitivity) in records.items():
         value = "below the sweep" if sensitivity is None else f"{sensitivity:.1f}"
         add(f"| {corner} | {value} | {levels[0][1]} | runs/sweep_{corner}.md |")
+    add("")
+    add("A part whose latch sits at a 3-sigma bound of its offset is the one that the input level must "
+        "serve. Each condition is swept again with the latch offset at the two 3-sigma bounds of 40 "
+        "mismatch samples of the extracted latch there, and hot_low is ff_hot at 1.08 V, where the "
+        "conversion after the LNA is lowest.")
+    add("")
+    add("| Condition | Latch offset (mV) | Sensitivity (dBm) | Record |")
+    add("|---|---|---|---|")
+    for (condition, part), (offset, sensitivity) in parts.items():
+        value = "below the sweep" if sensitivity is None else f"{sensitivity:.1f}"
+        add(f"| {condition} | {offset:+.1f} | {value} | runs/sweep_{condition}{part}.md |")
     add("")
     add("![Bit-error rate against input power](datasheet_ber.png)")
     add("")

@@ -89,6 +89,15 @@ class Sweep(unittest.TestCase):
                 datasheet.read_sweep_record(case(name), corner)
 
 
+    def test_part_offset(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "sweep_hot_low_offset_low.md")
+            with open(path, "w") as out:
+                out.write("# Model sweep at hot_low with a latch offset of -23.30 mV: bit-error rate\n")
+            self.assertEqual(datasheet.record_offset(path), -23.3)
+            self.assertRaises(datasheet.DatasheetError, datasheet.record_offset, case("datasheet_sweep_tt.md"))
+
+
 class Results(unittest.TestCase):
     def test_known_table_and_margins(self):
         rows = datasheet.read_table(case("datasheet_table.md"))
