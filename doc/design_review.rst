@@ -182,10 +182,50 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - high
      - With no ripple the decider prints both per-phase figures equal to the one burst's errors, and a ripple run without its second phase fails. The target prints every decided bit and then returns the worse status of signoff and the decider.
      - ``.ci/run`` runs ``make sim PIN=-45`` on its clean clone. At -70 dBm the target prints the bits with 8 errors and fails.
+   * - DR-35
+     - At ff_hot the cascode M2 has 0.285 V of drain-source voltage against a saturation voltage of 0.276 V, so the -45 dBm swing at lna_out takes it into triode on every negative peak.
+     - medium
+     - Open. Tap vcas_f lower by moving resistance into Rcas, which redraws the divider row of rfcore.
+     - Not yet run (``cascode_headroom`` in ``signoff/pending``).
+   * - DR-36
+     - The stated bias-mode tester load (1 Gohm and 100 pF from 0 V) pulls vbias_f down by charge sharing, so M1 is back within 1% only 0.66, 1.17 and 0.34 ms after the command, while the datasheet says that the receiver keeps running in every mode.
+     - medium
+     - Open. The README's test pad table states the recovery times. The datasheet's sentence and a row on M1 during the mode are not yet written.
+     - Not yet run (``bias_mode_dead_time`` in ``signoff/pending``).
+   * - DR-37
+     - The model's latch threshold is the bias difference at its pins, so its bit-error rates described a part with no offset. With the 3-sigma offset the model counted 0.9e-2 to 1.4e-2 at -45 dBm at ff, 1.08 V, 125 C.
+     - high
+     - The model takes a part's latch offset (``+offset_mv``). ``make sweep`` runs each of tt, ss_cold, ff_hot and ff 1.08 V 125 C (hot_low) three times: no offset and the two 3-sigma bounds of 40 samples of the extracted latch there. The model bench counts the bit errors of a part at the 3-sigma offset, both signs, at -46 dBm, and the circuit was mended through DR-46.
+     - Rows ``part_errors`` (three corners, 26 mV) and ``part_errors_hot_low`` (25 mV), at most 16 errors of 16,000 (``signoff sim signoff/moswur.toml model``, extracted rfcore and latch, bbamp schematic). The model's own tests plant an offset of each sign (``tests/test_model.py``). The records are ``runs/sweep_*_offset_low.md`` and ``runs/sweep_*_offset_high.md``.
+   * - DR-38
+     - The ripple-path row is filed as a fault of the tool, although a deck that places the receiver from its blocks can probe the extracted core.
+     - medium
+     - Open.
+     - Not yet run (the row ``moswur:spec:gate_ripple_difference`` in ``signoff/pending``).
+   * - DR-39
+     - CI took 31 to 32 minutes on 8 cores and 157 to 161 minutes of CPU, so it would not fit a machine with two cores.
+     - medium
+     - The latch offset bench became a bisection on a DC drive, 2.9 s of CPU a sample instead of 70 s (design notes, latch offset bench run time).
+     - The README's CI time from a clean-clone ``.ci/run``.
+   * - DR-40
+     - The worst of 30 supply-rejection samples is 1.6 dB above the limit at tt and 15.5 dB at ss_cold, which the specification does not ask for.
+     - medium
+     - Open. The baseband gain raised for DR-46 took the worst sample at tt to 20.6 dB. Its dominant path is the detector's own ripple difference, which is in the drawn core.
+     - Not yet run (``rejection_mismatch_margin`` in ``signoff/pending``).
+   * - DR-41 to DR-45
+     - Duty-cycled listening and the 2.4 GHz channel: static paths left on while off, the controller's power outside every current row, a channel change restarting the core and stepping the couplings, the 2.44 GHz CPU time, and a count through the settle time.
+     - high to medium
+     - Fixes written into the plan for those modes.
+     - Not yet built (``duty_cycled_listening`` and ``channel_24`` in ``signoff/pending``).
+   * - DR-46
+     - The baseband passed its noise up to 5.6 MHz at ff, 1.08 V, 125 C, while a 1 Mb/s decision needs about 1 MHz, so a 3-sigma part counted 302 and 415 errors of 16,000 at -46 dBm there (model).
+     - high
+     - Two 0.94 pF cmim across stage 1's loads set a dominant pole of 1.2 MHz at tt, 0.9 MHz at ss_cold and 1.6 MHz at that crossing. A lower stage-1 input bias, a 3 pF input coupling, wider pairs and larger loads raise the gain where the latch offset is referred. The model's band-pass fit is exact for close corners (design notes).
+     - The rows of DR-37 and ``model_agreement`` at the three corners. By hand at ff, 1.08 V, 125 C with a 25 mV offset: 1 and 6 errors of 16,000 at -46 dBm (model bench on the extracted rfcore and latch, bbamp schematic).
 
 The findings DR-11 to DR-13 come from a second review, of the change to M1's bias, by a reviewer who saw only the specification and the revised plan. Its proposal for DR-11 (source degeneration) was adopted, and the moderate-inversion bias without degeneration was dropped.
 
 DR-14 and DR-15 come from a second reading of the plan against the specification, with nothing simulated. DR-16 to DR-25 come from a review of the new read-out by a reviewer who saw only the specification and the changed plan. Its last case, an opcode that repeats the read-out, was not adopted, because a tester that loses a frame can repeat the count command.
 
 
-DR-26 to DR-30 come from a fresh reading of the plan's sections on the drawn core, the model and the logic flow. DR-31 to DR-34 come from a review of the landed receiver with runs of its schematic.
+DR-26 to DR-30 come from a fresh reading of the plan's sections on the drawn core, the model and the logic flow. DR-31 to DR-34 come from a review of the landed receiver with runs of its schematic. DR-35 to DR-40 come from the review of the drawn and modelled receiver, DR-41 to DR-45 from a reading of the plan for duty-cycled listening and the 2.4 GHz channel, and DR-46 from the review after the latch was drawn, which ran the model with changed parameters.
