@@ -3,11 +3,11 @@
 3-sigma bounds of the latch's offset, each written as a record under runs/."""
 
 import argparse
-import csv
-import io
 import subprocess
 import sys
 from pathlib import Path
+
+import datasheet
 
 PARTS = ["", "low", "high"]
 
@@ -16,17 +16,18 @@ class SweepError(Exception):
     pass
 
 
-def offset_bounds(text):
+def offset_bounds(path):
     """The two 3-sigma bounds (low, high) in mV of the latch_offset row in signoff's values.csv."""
+    try:
+        values = datasheet.read_values(path)
+    except (OSError, datasheet.DatasheetError) as error:
+        raise SweepError(str(error))
     bounds = []
-    for row in csv.DictReader(io.StringIO(text)):
-        if row.get("row") == "latch_offset" and "3sigma" in (row.get("where") or ""):
-            if row.get("unit") != "mV":
-                raise SweepError(f"latch_offset in {row.get('unit')!r}, mV expected")
-            try:
-                bounds.append(float(row["value"]))
-            except (TypeError, ValueError):
-                raise SweepError(f"latch_offset bound {row.get('value')!r} is not a number")
+    for row, _, where, value, unit, _ in values:
+        if row == "latch_offset" and "3sigma" in where:
+            if unit != "mV":
+                raise SweepError(f"latch_offset in {unit!r}, mV expected")
+            bounds.append(value)
     if len(bounds) != 2:
         raise SweepError(f"{len(bounds)} 3-sigma bounds of latch_offset, two expected")
     low, high = sorted(bounds)
@@ -46,8 +47,8 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        low, high = offset_bounds(Path(arguments.offsets).read_text())
-    except (OSError, SweepError) as error:
+        low, high = offset_bounds(arguments.offsets)
+    except SweepError as error:
         print(f"sweep {arguments.condition}: {error}", file=sys.stderr)
         return 1
     offsets = {"": None, "low": low, "high": high}

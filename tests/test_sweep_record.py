@@ -1,6 +1,7 @@
 """Known-answer tests of the sweep's bit-error rate and sensitivity."""
 import os
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
@@ -69,16 +70,30 @@ class OffsetRecord(unittest.TestCase):
 
 
 class OffsetBounds(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def bounds(self, text):
+        path = os.path.join(self.folder.name, "values.csv")
+        with open(path, "w") as out:
+            out.write(text)
+        return model_sweep.offset_bounds(path)
+
     def test_known_bounds_in_either_order(self):
-        self.assertEqual(model_sweep.offset_bounds(VALUES.format(low=-18.96, high=20.41)), (-18.96, 20.41))
-        self.assertEqual(model_sweep.offset_bounds(VALUES.format(low=20.41, high=-18.96)), (-18.96, 20.41))
+        self.assertEqual(self.bounds(VALUES.format(low=-18.96, high=20.41)), (-18.96, 20.41))
+        self.assertEqual(self.bounds(VALUES.format(low=20.41, high=-18.96)), (-18.96, 20.41))
 
     def test_missing_garbled_or_one_sided_fail(self):
         one = "\n".join(VALUES.format(low=-18.96, high=20.41).splitlines()[:2]) + "\n"
         for text in [one, VALUES.format(low="x", high=20.41), VALUES.format(low=2.0, high=20.41),
                      VALUES.format(low=-18.96, high=20.41).replace(",mV,", ",V,"), ""]:
             with self.assertRaises(model_sweep.SweepError):
-                model_sweep.offset_bounds(text)
+                self.bounds(text)
+        with self.assertRaises(model_sweep.SweepError):
+            model_sweep.offset_bounds(os.path.join(self.folder.name, "absent.csv"))
 
 
 if __name__ == "__main__":
