@@ -196,7 +196,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - The model's latch threshold is the bias difference at its pins, so its bit-error rates described a part with no offset. With the 3-sigma offset the model counted 0.9e-2 to 1.4e-2 at -45 dBm at ff, 1.08 V, 125 C.
      - high
      - The model takes a part's latch offset (``+offset_mv``). ``make sweep`` runs each of tt, ss_cold, ff_hot and ff 1.08 V 125 C (hot_low) three times: no offset and the two 3-sigma bounds of 40 samples of the extracted latch there. The model bench counts the bit errors of a part at the 3-sigma offset, both signs, at -46 dBm, and the circuit was mended through DR-46.
-     - Rows ``part_errors`` (three corners, 26 mV) and ``part_errors_hot_low`` (25 mV), at most 16 errors of 16,000 (``signoff sim signoff/moswur.toml model``, extracted rfcore and latch, bbamp schematic). The model's own tests plant an offset of each sign (``tests/test_model.py``). The records are ``runs/sweep_*_offset_low.md`` and ``runs/sweep_*_offset_high.md``.
+     - Rows ``part_errors`` (three corners, 26 mV) and ``part_errors_hot_low`` (25 mV), at most 16 errors of 16,000, with the planted fault ``tests/faults/bandwidth_cap_shorted.patch`` (26 errors at the crossing in the CI run). The model's own tests plant an offset of each sign (``tests/test_model.py``). The records are ``runs/sweep_*_offset_low.md`` and ``runs/sweep_*_offset_high.md``.
    * - DR-38
      - The ripple-path row is filed as a fault of the tool, although a deck that places the receiver from its blocks can probe the extracted core.
      - medium
@@ -210,7 +210,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
    * - DR-40
      - The worst of 30 supply-rejection samples is 1.6 dB above the limit at tt and 15.5 dB at ss_cold, which the specification does not ask for.
      - medium
-     - Open. The baseband gain raised for DR-46 took the worst sample at tt to 20.6 dB. Its dominant path is the detector's own ripple difference, which is in the drawn core.
+     - Open. The baseband gain raised for DR-46 took the worst sample at tt to 20.6 dB, and at ss_cold and ff_hot the worst are 15.2 and 19.9 dB (``signoff sim signoff/moswur.toml supply_rejection --corner ss_cold,ff_hot --samples 30``, extracted rfcore). Its dominant path is the detector's own ripple difference (-45.5 dB of vdd at det in the worst ss_cold sample), which is in the drawn core.
      - Not yet run (``rejection_mismatch_margin`` in ``signoff/pending``).
    * - DR-41 to DR-45
      - Duty-cycled listening and the 2.4 GHz channel: static paths left on while off, the controller's power outside every current row, a channel change restarting the core and stepping the couplings, the 2.44 GHz CPU time, and a count through the settle time.
@@ -221,7 +221,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - The baseband passed its noise up to 5.6 MHz at ff, 1.08 V, 125 C, while a 1 Mb/s decision needs about 1 MHz, so a 3-sigma part counted 302 and 415 errors of 16,000 at -46 dBm there (model).
      - high
      - Two 0.94 pF cmim across stage 1's loads set a dominant pole of 1.2 MHz at tt, 0.9 MHz at ss_cold and 1.6 MHz at that crossing. A lower stage-1 input bias, a 3 pF input coupling, wider pairs and larger loads raise the gain where the latch offset is referred. The model's band-pass fit is exact for close corners (design notes).
-     - The rows of DR-37 and ``model_agreement`` at the three corners. By hand at ff, 1.08 V, 125 C with a 25 mV offset: 1 and 6 errors of 16,000 at -46 dBm (model bench on the extracted rfcore and latch, bbamp schematic).
+     - The rows of DR-37 and ``model_agreement`` at the three corners. In the clean-clone ``.ci/run`` that the README names, ``part_errors`` reads 0 at the three corners and ``part_errors_hot_low`` 6 of 16,000 (1 and 6 for the two signs), and ``model_agreement`` 0.229, 0.628 and 0.109 dB (model bench on the extracted rfcore and latch, bbamp schematic). ``make sweep`` puts a 3-sigma part at 1e-3 at -51.8, -51.2, -48.8 and -46.5 dBm at tt, ss_cold, ff_hot and ff 1.08 V 125 C (``runs/``).
 
 The findings DR-11 to DR-13 come from a second review, of the change to M1's bias, by a reviewer who saw only the specification and the revised plan. Its proposal for DR-11 (source degeneration) was adopted, and the moderate-inversion bias without degeneration was dropped.
 

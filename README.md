@@ -2,7 +2,7 @@
 
 MOSWUR is an 868 MHz on-off-keyed wake-up receiver macro for an SG13G2 microcontroller. It recovers a 1 Mb/s wake pattern at -45 dBm from a 50 ohm antenna port while the core sleeps, on a 1.08 to 1.32 V supply shared with the core. Every device is sg13_lv, and the circuit is hand-written SPICE on the IHP SG13G2 PDK. The RF core (LNA, its bias and the detector) and the latch are drawn in Magic from the kit's generators, and the receiver's sign-off rows run on their extracted netlists.
 
-The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate bias comes from a divider of rhigh and rppd that runs from vdd to a diode-connected replica of M1, so the gate tracks M1's threshold and rises with temperature by what holds gm, and the gain stays flat from -40 to 125 C. A pseudo-differential square-law detector with a matched replica branch turns the carrier into a differential envelope, and supply ripple reaches both branches alike. A two-stage AC-coupled baseband amplifier, whose bias reference is rhigh against rppd loads so that its gain rises with temperature, drives a StrongARM latch clocked at 4 MHz, and the bit is the latch sample nearest mid-bit. A small SystemVerilog test controller on a three-wire tester port selects what the test pad shows and counts latch ones.
+The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate bias comes from a divider of rhigh and rppd that runs from vdd to a diode-connected replica of M1, so the gate tracks M1's threshold and rises with temperature by what holds gm, and the gain stays flat from -40 to 125 C. A pseudo-differential square-law detector with a matched replica branch turns the carrier into a differential envelope, and supply ripple reaches both branches alike. A two-stage AC-coupled baseband amplifier, whose bias reference is rhigh against rppd loads so that its gain rises with temperature, drives a StrongARM latch clocked at 4 MHz, and the bit is the latch sample nearest mid-bit. A capacitor across the first stage's loads sets the baseband's dominant pole near 1 MHz, because the latch samples the instantaneous difference and every hertz beyond what a 1 Mb/s bit needs only adds noise. A small SystemVerilog test controller on a three-wire tester port selects what the test pad shows and counts latch ones.
 
 ## Block diagram
 
@@ -16,7 +16,7 @@ The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate 
  │ detector lna_out ─ Cc ─ MS gate      vdd ─ Cc ─ MR gate (replica)        │
  │          shared tail (vdd - Vgs)/Rref, bypassed at RF, RD loads to vdd   │
  └──────────────────────────────────────────────── det_p, det_n ───────────┘
- det_p/n ─ 30 kHz ─ stage 1 ─ bb1_p/n ─ stage 2 ─ bb_p/n ─ 30 kHz ─ lat_p/n
+ det_p/n ─ 30 kHz ─ stage 1 (pole near 1 MHz) ─ bb1_p/n ─ stage 2 ─ bb_p/n ─ 30 kHz ─ lat_p/n
  lat_p/n ─ latch (drawn: clock buffer, StrongARM, NAND SR latch) ─ data
  vbias_f, bb_p ─ testmux (two transmission gates) ─ test_pad
  data, tst_clk, tst_din ─ test controller (RTL) ─ sel_bias, sel_bb, tst_dout
@@ -24,30 +24,32 @@ The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate 
 
 ## Results
 
-Every figure of the sign-off benches below comes from `signoff run signoff/moswur.toml` inside the `.ci/run` of 2026-12-24 on a clean clone, with rfcore and the latch extracted (capacitance only) and bbamp, testmux and the kit cells simulated from their schematics with junction areas. signoff's table labels these rows "met on the schematic" because bbamp and testmux are not drawn. The model, logic, flow and test-pad rows of that run are in their own sections below.
+Every figure of the sign-off benches below comes from `signoff run signoff/moswur.toml` inside the `.ci/run` of 2026-12-24 on a clean clone with the baseband's noise-bandwidth change, with rfcore and the latch extracted (capacitance only) and bbamp, testmux and the kit cells simulated from their schematics with junction areas. signoff's table labels these rows "met on the schematic" because bbamp and testmux are not drawn. The model, logic, flow and test-pad rows of that run are in their own sections below.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | burst bit errors at -45 dBm | 0 | 0 | 0 | 0 |
 | burst bit errors at -42 dBm, 100 mV 20 MHz ripple, both worst phases | 0 | 0 | 0 | |
 | burst bit errors at -51 dBm (stretch) | 0 | 0 | | |
-| decision margin at -45 dBm | at least 36 mV | 125.0 mV | 76.4 mV | 91.0 mV |
-| decision margin at ff, 1.08 V, 125 C | at least 36 mV | | | 45.7 mV |
-| supply current at -45 dBm | 500 uA | 282.3 uA | | |
+| decision margin at -45 dBm | at least 36 mV | 163.2 mV | 69.4 mV | 147.4 mV |
+| decision margin at ff, 1.08 V, 125 C | at least 36 mV | | | 74.5 mV |
+| supply current at -45 dBm | 500 uA | 281.9 uA | | |
 | ones counted over 0xA5 | 12 to 20 | 16 | | |
 | ones read by a tester polling at 71 kHz, 500 kHz, 909 kHz | 16 | 16, 16, 16 | | |
 | gain, port to detector gate | 18 dB | 24.7 dB | 22.9 dB | 25.6 dB |
 | gain variation, -40 to 125 C, worst supply | 1.5 dB (stretch 0.8) | | | 0.68 dB at 1.32 V (0.21 dB at best) |
-| supply rejection at 1 MHz | 20 dB | 32.9 dB | 34.1 dB | 29.7 dB |
-| supply rejection, worst of 30 mismatch samples | 20 dB | 21.6 dB | | |
+| supply rejection at 1 MHz | 20 dB | 30.9 dB | 33.2 dB | 27.1 dB |
+| supply rejection, worst of 30 mismatch samples | 20 dB | 20.6 dB | | |
 | latch offset, 3 sigma of 40 samples | 40 mV | 20.4 mV | | |
 | latch offset with no mismatch (own row) | 1 mV | -0.08 mV | -0.08 mV | -0.08 mV |
+| bit errors of 16,000 at -46 dBm, latch at 26 mV, model (own row) | 16 | 0 | 0 | 0 |
+| the same at ff, 1.08 V, 125 C, latch at 25 mV (own row) | 16 | | | 6 |
 
-The thinnest margin is the supply rejection in the worst mismatch sample, 1.6 dB above the limit. The wider stage-2 pair of the hot-margin mend cost about 2.4 dB there (23.1 dB against 25.5 dB on the schematic before it, `signoff sim signoff/moswur.toml supply_rejection --samples 30`). The same 30 samples run at ss_cold, which the specification does not ask for, reach 15.5 dB (`signoff sim ... supply_rejection --corner tt,ss_cold,ff_hot`, extracted rfcore), so this is the first figure to improve. In the last `.ci/run` on a clean clone (2026-12-24, the same figures) the tt -45 dBm burst took 370 s of ngspice analysis, and the whole run took 18 min 27 s of wall time on 8 cores and 106.9 min of CPU time (user and system), of which the receiver's `signoff run` took 14.6 min for its rows and 2.7 min for its four planted faults. The run before it, with only the layout rule of the Makefile different, took 21 min 1 s and 123.7 min, so the CPU time varies by about 15% from run to run. The run before the latch was drawn took 32 min 15 s and 161 min. The latch offset's bisection (doc/design_notes.rst) took about 37 min of CPU out of the 40-sample row, and `make sim` now runs beside the tests.
+The thinnest margin is the supply rejection in the worst mismatch sample, 0.6 dB above the limit. The baseband gain that the 3-sigma part needed (DR-46) took it from 21.6 dB, because the dominant path is the detector's own ripple difference, which the baseband amplifies like the signal (about -54 dB of vdd at det in the worst sample). The same 30 samples at ss_cold and ff_hot, which the specification does not ask for, reach 15.2 and 19.9 dB (15.5 dB at ss_cold before the change), with the detector's difference at -45.5 dB of vdd in the worst one (`signoff sim signoff/moswur.toml supply_rejection --corner ss_cold,ff_hot --samples 30`, extracted rfcore). This is the first figure to improve, and its mend lies in the drawn core (DR-40). The next is the 3-sigma part at the hot, low-supply crossing, 6 errors against 16. In the `.ci/run` on a clean clone named above, the tt -45 dBm burst took 473 s of ngspice analysis, and the whole run took 26 min 43 s of wall time on 8 cores and 141.0 min of CPU time (user and system), of which the receiver's `signoff run` took 18.4 min for its rows and 6.8 min for its five planted faults. The run before this change took 18 min 27 s and 106.9 min. By our estimate from the model bench's run times, about 8 min of CPU of the difference are the new model rows and fault (a model-bench run at ff, 1.08 V, 125 C, the Verilator build and the 3-sigma part's 32,000 bits in each model-bench run, and the fault's rerun of that crossing). The rest is slower simulation with more runs sharing the cores: the tt burst took 337 s of analysis with the old baseband and 334 s with the new, run side by side in two worktrees of an otherwise quiet machine, against 473 s inside this CI run, so the budget's margin of 9 CPU minutes is thin.
 
-The decision margin is the smallest latch-input difference on the correct side at the decision edges. Its limit of 36 mV covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (24.7 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, extracted latch, against 25.2 mV on the schematic with the ramp bench before it) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
+The decision margin is the smallest latch-input difference on the correct side at the decision edges. Its limit of 36 mV covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (24.7 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, extracted latch, against 25.2 mV on the schematic with the ramp bench before it) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The baseband's dominant pole took the 20 MHz ripple residue at the latch input at tt from about 9 mV to 0.6 mV (the burst's phase search at -42 dBm with 100 mV of ripple, `signoff sim signoff/moswur.toml burst --corner tt --at pin_dbm=-42 --at ripple_vpp=0.1`). The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
 
-On the drawn core the return loss is -24.3, -23.5 and -26.6 dB at tt, ss_cold and ff_hot with the off-core match retuned to 91 nH and 0.30 pF (`gain` in `signoff run signoff/rfcore.toml`, extracted). The block benches of `bench/blocks.toml` run on the schematic only, and their figures (detector current and step, LNA loading by the detector, baseband gain) are in doc/design_review.rst. The range crossings were run on the schematic before the core was drawn and the baseband changed, and have not been rerun since.
+On the drawn core the return loss is -24.3, -23.5 and -26.6 dB at tt, ss_cold and ff_hot with the off-core match retuned to 91 nH and 0.30 pF (`gain` in `signoff run signoff/rfcore.toml`, extracted). The block benches of `bench/blocks.toml` run on the schematic only, and their figures (detector current and step, LNA loading by the detector, baseband gain) are in doc/design_review.rst. The bbamp block bench was rerun at the two range crossings after the baseband's noise-bandwidth change, and its smallest mid-bit margin for a 30 mV detector step is 360 mV with slow cold transistors and fast passives and 149 mV with fast hot transistors and slow passives, against 243 mV at tt (`signoff sim bench/blocks.toml bbamp --corner tt,ss_cold_passives_fast,ff_hot_passives_slow`, schematic). The crossings of the other blocks were run on the schematic before the core was drawn, and have not been rerun since.
 
 With no carrier the baseband difference settles to zero and the latch decides a tie. In the noiseless schematic it then gives 1s. On silicon, noise and the latch's offset will set the idle bits. The specification judges only the burst's bits, so no row covers the idle output.
 
@@ -115,30 +117,40 @@ Counting starts 5 clk after the clk edge that first samples the last opcode bit 
 
 ## Test pad
 
-The test pad shows vbias_f through its 0.8 Mohm filter or bb_p behind its 26 kohm loads and a transmission gate, so each mode states the tester load under which the reading is true within 1%. Figures are from `signoff sim signoff/moswur.toml testpad --corner tt,ss_cold,ff_hot` with rfcore and the latch extracted, a receiver behind the mux and its twin in normal mode as the reference.
+The test pad shows vbias_f through its 0.8 Mohm filter or bb_p behind its 30 kohm loads and a transmission gate, so each mode states the tester load under which the reading is true within 1%. Figures are from the `testpad` rows of the CI run named under Results, with rfcore and the latch extracted, a receiver behind the mux and its twin in normal mode as the reference.
 
 | Mode (opcode) | Stated tester load | Reading at the pad (tt, ss_cold, ff_hot) |
 |---|---|---|
-| normal (000) | any; the pad is open | vbias_f and bb_p move by at most 0.03% and 0.09% with the pad held at either rail |
+| normal (000) | any; the pad is open | vbias_f and bb_p move by at most 0.03% and 0.11% with the pad held at either rail |
 | filtered bias (001) | source-measure unit forcing 0 A, or a meter on its 10 Gohm range, on 1 m of coax (1 Gohm and 100 pF, from 0 V), read at least 2 ms after the command | -0.11, -0.16, -0.04%; M1 within 1% of its current 0.66, 1.17, 0.34 ms after the command, and back within 0.07% 100 us after the mode ends |
-| positive baseband (010) | high-impedance active probe or load-board buffer, at least 10 Mohm and at most 1 pF | level -0.25, -0.27, -0.21%; bit step +0.12, -0.04, +0.47%; burst decided without error |
+| positive baseband (010) | high-impedance active probe or load-board buffer, at least 10 Mohm and at most 1 pF | level -0.29, -0.34, -0.24%; bit step +0.19, -0.54, +0.43%; burst decided without error |
 
-A common 1 Mohm active probe reads the baseband about 2.4% low, because it divides bb_p's own load, and 1% needs about 3 Mohm at the tip.
+A common 1 Mohm active probe read the baseband about 2.4% low with the earlier 26 kohm loads, because it divides bb_p's own load, and 1% needed about 3 Mohm at the tip. With 30 kohm it reads lower still, by the same division, and that probe was not rerun.
 
 ## Model
 
 A real-number SystemVerilog model (`model/moswur_model.sv`) follows the signal chain: the incident amplitude times the LNA gain at the run's temperature, the detector law with its output pole, the 30 kHz input coupling, stage 1 and its pole, stage 2's limiting curve and pole, the 30 kHz latch coupling, and a latch that decides on each clk rise against its threshold and noise. The real `rtl/test_controller.sv` sits behind it, and the test pad shows the filtered bias or the baseband. Every coefficient comes from a parameter file that the model bench writes from block simulations at the same corner, so the model follows the circuit, extracted rfcore included.
 
-The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simulates rfcore, bbamp and the latch through signoff's corner header and netlist. It takes the gain at seven temperatures, the detector output at five carrier levels (-55 to -35 dBm), the baseband gain and corners from one AC run, stage 2's limiting curve from a 1 MHz sine of rising amplitude, and `.noise` at the detector output and at bb1. It then compares the model with a transistor transient of rfcore and bbamp at -45 dBm on bb1 (the first stage's output, which is linear there) at the mid-bits of the first four preamble bits, and counts ones over 256 clk with 0xA5 repeated through the model's controller.
+The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simulates rfcore, bbamp and the latch through signoff's corner header and netlist. It takes the gain at seven temperatures, the detector output at five carrier levels (-55 to -35 dBm), the baseband gain and corners from one AC run, stage 2's limiting curve from a 1 MHz sine of rising amplitude, and `.noise` at the detector output and at bb1. It then compares the model with a transistor transient of rfcore and bbamp at -45 dBm on bb1 (the first stage's output, which is linear there) at the mid-bits of the first four preamble bits, and counts ones over 256 clk with 0xA5 repeated through the model's controller. Last, it counts the bit errors of a part whose latch sits at a 3-sigma offset, 1,000 bursts of 0xA55A after a 12-bit preamble for each sign at -46 dBm, 1 dB under the input level. The part takes 26 mV at the three corners, the largest 3-sigma bound of 40 samples of the extracted latch at any of them (25.6 mV at ff_hot), and 25 mV at ff, 1.08 V, 125 C (24.7 mV there). Both rows allow 16 errors of 16,000, a bit-error rate of 1e-3.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model against transistors at bb1, worst of the first four bits | 1.5 dB | 0.033 dB | 0.022 dB | 0.029 dB |
-| ones of 256 on the model at -45 dBm | 104 to 152 | 128 | 128 | 128 |
+| model against transistors at bb1, worst of the first four bits | 1.5 dB | 0.229 dB | 0.628 dB | 0.109 dB |
+| ones of 256 on the model at -45 dBm | 104 to 152 | 129 | 118 | 128 |
+| bit errors of 16,000 at -46 dBm, latch at 26 mV (25 mV at ff, 1.08 V, 125 C) | 16 | 0 | 0 | 0 (6 at 1.08 V) |
 
-(The model bench in the `.ci/run` named under Results, extracted rfcore and latch, bbamp schematic.) The model's noise is a seeded estimate from `.noise` at bb1, weighted by the latch coupling's high-pass, and the latch adds its own kT/C on 10 fF a side (DR-28). Neither is a periodic noise analysis, which ngspice does not have. The bb1 noise is 2.5, 2.2 and 2.5 mV rms at tt, ss_cold and ff_hot (same runs), and by a hand estimate from the sizes most of it is the kT/C noise of the detector gates through their 22 kohm bias resistors.
+(The model bench in the `.ci/run` named under Results, extracted rfcore and latch, bbamp schematic.) The model's noise is a seeded estimate from `.noise` at bb1, weighted by the latch coupling's high-pass, and the latch adds its own kT/C on 10 fF a side (DR-28). Neither is a periodic noise analysis, which ngspice does not have. The bb1 noise is 1.53, 1.34 and 1.49 mV rms at tt, ss_cold and ff_hot and 1.17 mV at ff, 1.08 V, 125 C (same runs), against 2.5, 2.2, 2.5 and 1.95 mV before the baseband's dominant pole, and most of it comes from the detector output, where its density is flat from about 300 kHz up and rises as flicker noise below. The model stands for it with a first-order process whose rms is the weighted total and whose corner follows from the density at 1 MHz. That corner reads about 2 MHz, above the 1.2 MHz pole, because the pole has already lowered the density at 1 MHz. The decisions that the sweep counts are 1 us apart, so what sets their errors is the rms at each decision, which the fit keeps, and not the correlation from one to the next.
 
-`make sweep` runs the model from -60 to -40 dBm in 1 dB steps with 0xA55A after a 12-bit preamble, 1,000 bursts a step, each from rest, at tt, ss_cold and ff_hot with fixed seeds, and writes the bit-error rate and the sensitivity at a rate of 1e-3 to `runs/sweep_CORNER.md`. With the three model-bench runs that make its parameter files it took 7.5 minutes on 8 cores, so CI does not run it. The recorded sweep puts the sensitivity at a bit-error rate of 1e-3 at -50.8 dBm at tt, -51.0 dBm at ss_cold and -48.0 dBm at ff_hot (model, `runs/`), so -45 dBm has 3 dB to spare at the hot corner. No error was counted at -45 dBm in 16,000 bits at any corner.
+`make sweep` runs the model from -60 to -40 dBm in 1 dB steps with 0xA55A after a 12-bit preamble, 1,000 bursts a step, each from rest, with fixed seeds. It does so at tt, ss_cold, ff_hot and hot_low (ff_hot at 1.08 V), three times each: with no latch offset, and with the latch at the two 3-sigma bounds of 40 mismatch samples of the extracted latch at that condition (`make latch-offsets`). It writes the bit-error rate and the sensitivity at a rate of 1e-3 to `runs/sweep_CONDITION.md`, `runs/sweep_CONDITION_offset_low.md` and `runs/sweep_CONDITION_offset_high.md`. With the model-bench and latch-offset runs that it needs, it took 15 minutes on 8 cores (66 minutes of CPU), so CI does not run it.
+
+| Condition | No latch offset | Low 3-sigma bound | High 3-sigma bound |
+|---|---|---|---|
+| tt | -53.8 dBm | -51.8 dBm (-19.0 mV) | -52.2 dBm (+20.4 mV) |
+| ss_cold | -53.1 dBm | -51.2 dBm (-14.8 mV) | -51.9 dBm (+16.1 mV) |
+| ff_hot | -51.3 dBm | -48.8 dBm (-24.2 mV) | -48.9 dBm (+25.6 mV) |
+| hot_low | -50.1 dBm | -46.5 dBm (-23.3 mV) | -46.8 dBm (+24.7 mV) |
+
+(Sensitivity at a bit-error rate of 1e-3, model, `runs/`.) A part at the 3-sigma offset reaches 1e-3 at -46.5 dBm at the hot, low-supply end of the ranges, so -45 dBm has 1.5 dB to spare there. It counted 1 and 4 errors of 16,000 at -46 dBm and none at -45 dBm. With the model bench's parameter file from before the baseband's dominant pole and the gain changes of DR-46, a part at 23.7 mV counted 126 and 171 errors at -45 dBm there (model, run by hand).
 
 `make tester MODE=count PIN=-45` sends the count command on the model's tester port and expects 104 to 152 ones of 256. MODE can also be count32, normal, bias or baseband.
 
@@ -163,11 +175,11 @@ The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simul
 | rtl/ | test controller, its d_cosim wrapper, Icarus testbench, tst_dout reader for decks |
 | bench/ | sign-off benches, the off-core match, the controller's d_cosim instance |
 | bench/blocks/ | block benches for design work (`bench/blocks.toml`) |
-| model/ | real-number receiver model, its testbench and its equation tests |
+| model/ | real-number receiver model, its testbench, its equation tests and the Verilator build that the model bench and `make sweep` share |
 | flow/ | OpenROAD flow settings, SDC and the script that times the routed controller |
 | scripts/burst_decide.py | decides the burst bits and reads the count frame from a burst run |
 | scripts/model_bench.py, model_fit.py | the model bench and its fits |
-| scripts/sweep_record.py | bit-error rate and sensitivity of a model sweep |
+| scripts/model_sweep.py, sweep_record.py | the three sweeps of one condition (no latch offset and the two 3-sigma bounds), and the bit-error rate and sensitivity of each |
 | runs/ | recorded sweeps (generated by `make sweep`) |
 | scripts/datasheet.py | writes doc/datasheet.md and its plots from the sign-off run, the datasheet benches, the burst of make sim and the sweep records |
 | bench/datasheet/ | datasheet benches: gain against temperature with the divider bias and with the gate held at 27 C, gain and s11 from 800 to 940 MHz (bench/datasheet.toml) |
@@ -177,7 +189,7 @@ The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simul
 
 ## Running
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout with its Python module, netgen, Python 3, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD with its flow scripts under `$FLOW_HOME` and Yosys, and `signoff`, the sign-off command. `make datasheet` also needs matplotlib (`python3 -m pip install matplotlib`). Only a `signoff run` that ends in SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, because the one row left in `signoff/pending` is one that signoff cannot probe on the extracted core, and its own stand-in check runs in `make test`.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout with its Python module, netgen, Python 3, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD with its flow scripts under `$FLOW_HOME` and Yosys, and `signoff`, the sign-off command. `make datasheet` also needs matplotlib (`python3 -m pip install matplotlib`). Only a `signoff run` that ends in SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, because the one sign-off row left in `signoff/pending` is one that signoff cannot probe on the extracted core, and its own stand-in check runs in `make test`. The list's other entries are the project's own open review items and the planned modes.
 
 On a fresh machine, this draws the core and decides the -45 dBm burst at tt, at 1.2 V and (for the hot low-supply margin row) at 1.08 V, and prints each decided bit against the sent one with its margin:
 
