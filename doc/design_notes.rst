@@ -170,9 +170,9 @@ Baseband noise bandwidth and the 3-sigma part
 
 The model put a part with the latch's 3-sigma offset (23.7 mV) at 302 and 415 errors of 16,000 at -46 dBm at ff, 1.08 V, 125 C, because the baseband passed its noise up to 5.6 MHz while a 1 Mb/s decision needs about 1 MHz (DR-46). The weak bits are the second bits of a run, where both 30 kHz couplings, near 50 kHz at that crossing, have drooped. The design steps below were run with the model bench script by hand on scratch copies of bbamp, with signoff's corner headers and netlists (extracted rfcore and latch), and each counted 1,000 bursts of 0xA55A a sign on the model.
 
-* A differential capacitor across stage 1's loads alone (two 1.2 pF cmim) cut the noise at bb1 from 1.95 to 1.0 mV rms but left 119 and 188 errors, because the pole sat at 1.75 MHz at the crossing. With the pole's spread over the corners (1.8 times from ss_cold to the crossing, mostly the pair's output resistance at 0.17 V of drain headroom when hot), larger capacitors put ss_cold's pole at 0.6 MHz. There the first preamble 1 still held bb1 4.8 mV above zero at the first 0's mid-bit, and the model's agreement at that bit changed sign.
-* The model's band-pass fit took the stage's gain from the peak and its corners from the -3 dB points, which reads the gain about 4% low and the corners apart once they come within a decade or two. It now fits G (jf/fl) / (1 + jf/fl) / (1 + jf/fh) exactly from the complex response, and the first four bits agree within 0.2 mV.
-* A 33 kohm stage-2 load lost gain at the crossing, where the pair's drains sat too close to the tail. The stage-1 input bias tap was lowered from 33 to 20 kohm instead (with the top resistor longer, so the reference current holds), which gave stage 1 0.20 V of drain headroom when hot and raised its gain there from 4.5 to 5.25.
+* A differential capacitor across stage 1's loads alone (two 1.2 pF cmim) cut the noise at bb1 from 1.95 to 1.0 mV rms but left 119 and 188 errors, because the pole sat at 1.75 MHz at the crossing. With the pole's spread over the corners (1.8 times from ss_cold to the crossing, mostly the stage-1 pair's output resistance, which falls when hot as its drain headroom shrinks), larger capacitors put ss_cold's pole at 0.6 MHz. There the first preamble 1 still held bb1 4.8 mV above zero at the first 0's mid-bit, and the second 0 sat within 0.4 mV of zero, where the model's sample took the other sign and the agreement row failed.
+* The model's band-pass fit took the stage's gain from the peak and its corners from the -3 dB points, which reads the gain about 4% low and the corners apart once they come within a decade or two. It now fits G (jf/fl) / (1 + jf/fl) / (1 + jf/fh) exactly from the complex response, and the first four bits agree within 0.3 mV.
+* A 33 kohm stage-2 load lost gain at the crossing, where the pair's drains sat too close to the tail. The stage-1 input bias tap was lowered from 33 to 20 kohm instead (with the top resistor longer, so the reference current holds), which raised stage 1's drain headroom when hot from 0.17 to 0.24 V and its gain there from 4.5 to 5.25.
 * A 3 pF input coupling (with 1.77 Mohm, still 30 kHz), a 24 um stage-1 pair, a 128 um stage-2 pair with 30 kohm loads and 39 kohm stage-1 loads took the last decibel.
 
 The adopted sizes put the pole at 1.2 MHz at tt, 0.9 MHz at ss_cold and 1.6 MHz at the crossing. With a 25 mV offset, the largest 3-sigma bound of 40 samples of the extracted latch there, the crossing counts 1 and 6 errors of 16,000 at -46 dBm. The first 0 at bb1 at ss_cold is -2.0 mV on the transistors, which the model meets within 0.63 dB. The extra gain costs supply rejection: the worst of 30 mismatch samples at tt fell from 21.6 to 20.6 dB, because the dominant path is the detector's own ripple difference amplified by the baseband (DR-40).
