@@ -188,7 +188,7 @@ RECORD_ROW = re.compile(r"^\| (-?\d+(?:\.\d+)?) \| (\d+) \| (\d+) \| (\S+) \|$")
 
 SWEEP_CONDITIONS = CORNERS + ("hot_low",)
 SWEEP_PARTS = ("_offset_low", "_offset_high")
-RECORD_OFFSET = re.compile(r"^# Model sweep at \S+ with a latch offset of (-?\d+(?:\.\d+)?) mV:")
+RECORD_OFFSET = re.compile(r"^# Model sweep at \S+ with a latch offset of ([+-]?\d+(?:\.\d+)?) mV:")
 
 
 def record_offset(path):

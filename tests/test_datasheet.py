@@ -95,6 +95,9 @@ class Sweep(unittest.TestCase):
             with open(path, "w") as out:
                 out.write("# Model sweep at hot_low with a latch offset of -23.30 mV: bit-error rate\n")
             self.assertEqual(datasheet.record_offset(path), -23.3)
+            with open(path, "w") as out:
+                out.write("# Model sweep at hot_low with a latch offset of +24.71 mV: bit-error rate\n")
+            self.assertEqual(datasheet.record_offset(path), 24.71)
             self.assertRaises(datasheet.DatasheetError, datasheet.record_offset, case("datasheet_sweep_tt.md"))
 
 
