@@ -62,20 +62,19 @@ def main():
         if offsets[part] is not None:
             command.append(f"+offset_mv={offsets[part]:.3f}")
         log = Path(f"build/model/sweep_{arguments.condition}{'_' + part if part else ''}.log")
-        runs[part] = (command, log, subprocess.Popen(command, stdout=open(log, "w"),
-                                                     stderr=subprocess.STDOUT))
+        with open(log, "w") as out:
+            runs[part] = (command, log, subprocess.Popen(command, stdout=out, stderr=subprocess.STDOUT))
 
     failed = 0
     for part, (command, log, process) in runs.items():
         status = process.wait()
         name = arguments.condition + ("_offset_" + part if part else "")
-        offset = "" if offsets[part] is None else \
-            f" --offset-mv {offsets[part]:.3f} --offsets {arguments.offsets}"
-        failed |= subprocess.run(
-            [sys.executable, str(Path(__file__).parent / "sweep_record.py"), str(log),
-             f"runs/sweep_{name}.md", "--corner", arguments.condition, "--command", " ".join(command),
-             "--status", str(status), "--params", arguments.params]
-            + offset.split()).returncode
+        record = [sys.executable, str(Path(__file__).parent / "sweep_record.py"), str(log),
+                  f"runs/sweep_{name}.md", "--corner", arguments.condition, "--command", " ".join(command),
+                  "--status", str(status), "--params", arguments.params]
+        if offsets[part] is not None:
+            record += ["--offset-mv", f"{offsets[part]:.3f}", "--offsets", arguments.offsets]
+        failed |= subprocess.run(record).returncode
     return 1 if failed else 0
 
 

@@ -45,9 +45,9 @@ Every figure of the sign-off benches below comes from `signoff run signoff/moswu
 | bit errors of 16,000 at -46 dBm, latch at 26 mV, model (own row) | 16 | 0 | 0 | 0 |
 | the same at ff, 1.08 V, 125 C, latch at 25 mV (own row) | 16 | | | 6 |
 
-The thinnest margin is the supply rejection in the worst mismatch sample, 0.6 dB above the limit. The baseband gain that the 3-sigma part needed (DR-46) took it from 21.6 dB, because the dominant path is the detector's own ripple difference, which the baseband amplifies like the signal (about -54 dB of vdd at det in the worst sample). The same 30 samples at ss_cold and ff_hot, which the specification does not ask for, reach 15.2 and 19.9 dB (15.5 dB at ss_cold before the change), with the detector's difference at -45.5 dB of vdd in the worst one (`signoff sim signoff/moswur.toml supply_rejection --corner ss_cold,ff_hot --samples 30`, extracted rfcore). This is the first figure to improve, and its mend lies in the drawn core (DR-40). The next is the 3-sigma part at the hot, low-supply crossing, 6 errors against 16. In the `.ci/run` on a clean clone named above, the tt -45 dBm burst took 473 s of ngspice analysis, and the whole run took 26 min 43 s of wall time on 8 cores and 141.0 min of CPU time (user and system), of which the receiver's `signoff run` took 18.4 min for its rows and 6.8 min for its five planted faults. The run before this change took 18 min 27 s and 106.9 min. By our estimate from the model bench's run times, about 8 min of CPU of the difference are the new model rows and fault (a model-bench run at ff, 1.08 V, 125 C, the Verilator build and the 3-sigma part's 32,000 bits in each model-bench run, and the fault's rerun of that crossing). The rest is slower simulation with more runs sharing the cores: the tt burst took 337 s of analysis with the old baseband and 334 s with the new, run side by side in two worktrees of an otherwise quiet machine, against 473 s inside this CI run, so the budget's margin of 9 CPU minutes is thin.
+The thinnest margin is the supply rejection in the worst mismatch sample, 0.6 dB above the limit. The baseband gain that the 3-sigma part needed (DR-46) took it from 21.6 dB, because the dominant path is the detector's own ripple difference, which the baseband amplifies like the signal (up to -54.4 dB of vdd at det over the 30 samples, `signoff sim signoff/moswur.toml supply_rejection --corner tt --samples 30` run by hand with the same netlists). The same 30 samples at ss_cold and ff_hot, which the specification does not ask for, reach 15.2 and 19.9 dB (15.5 dB at ss_cold before the change), with the detector's difference at -45.5 dB of vdd in the worst one (`signoff sim signoff/moswur.toml supply_rejection --corner ss_cold,ff_hot --samples 30`, extracted rfcore). This is the first figure to improve, and its mend lies in the drawn core (DR-40). The next is the 3-sigma part at the hot, low-supply crossing, 6 errors against 16. In the `.ci/run` on a clean clone named above, the tt -45 dBm burst took 473 s of ngspice analysis, and the whole run took 26 min 43 s of wall time on 8 cores and 141.0 min of CPU time (user and system), of which the receiver's `signoff run` took 18.4 min for its rows and 6.8 min for its five planted faults. The run before this change took 18 min 27 s and 106.9 min. By our estimate from the model bench's run times, about 8 min of CPU of the difference are the new model rows and fault (a model-bench run at ff, 1.08 V, 125 C, the Verilator build and the 3-sigma part's 32,000 bits in each model-bench run, and the fault's rerun of that crossing). The rest is slower simulation with more runs sharing the cores: the tt burst took 337 s of analysis with the old baseband and 334 s with the new, run side by side in two worktrees of an otherwise quiet machine, against 473 s inside this CI run, so the budget's margin of 9 CPU minutes is thin.
 
-The decision margin is the smallest latch-input difference on the correct side at the decision edges. Its limit of 36 mV covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (24.7 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, extracted latch, against 25.2 mV on the schematic with the ramp bench before it) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The baseband's dominant pole took the 20 MHz ripple residue at the latch input at tt from about 9 mV to 0.6 mV (the burst's phase search at -42 dBm with 100 mV of ripple, `signoff sim signoff/moswur.toml burst --corner tt --at pin_dbm=-42 --at ripple_vpp=0.1`). The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
+The decision margin is the smallest latch-input difference on the correct side at the decision edges. Its limit of 36 mV covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (24.7 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, extracted latch, against 25.2 mV on the schematic with the ramp bench before it) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The baseband's dominant pole took the 20 MHz ripple residue at the latch input at tt from about 9 mV to 0.6 mV (the burst's phase search at -42 dBm with 100 mV of ripple, `signoff sim signoff/moswur.toml burst --corner tt --at pin_dbm=-42 --at ripple_vpp=0.1`, extracted rfcore and latch, bbamp schematic, against DR-14's schematic figure before the pole). The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
 
 On the drawn core the return loss is -24.3, -23.5 and -26.6 dB at tt, ss_cold and ff_hot with the off-core match retuned to 91 nH and 0.30 pF (`gain` in `signoff run signoff/rfcore.toml`, extracted). The block benches of `bench/blocks.toml` run on the schematic only, and their figures (detector current and step, LNA loading by the detector, baseband gain) are in doc/design_review.rst. The bbamp block bench was rerun at the two range crossings after the baseband's noise-bandwidth change, and its smallest mid-bit margin for a 30 mV detector step is 360 mV with slow cold transistors and fast passives and 149 mV with fast hot transistors and slow passives, against 243 mV at tt (`signoff sim bench/blocks.toml bbamp --corner tt,ss_cold_passives_fast,ff_hot_passives_slow`, schematic). The crossings of the other blocks were run on the schematic before the core was drawn, and have not been rerun since.
 
@@ -150,7 +150,7 @@ The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simul
 | ff_hot | -51.3 dBm | -48.8 dBm (-24.2 mV) | -48.9 dBm (+25.6 mV) |
 | hot_low | -50.1 dBm | -46.5 dBm (-23.3 mV) | -46.8 dBm (+24.7 mV) |
 
-(Sensitivity at a bit-error rate of 1e-3, model, `runs/`.) A part at the 3-sigma offset reaches 1e-3 at -46.5 dBm at the hot, low-supply end of the ranges, so -45 dBm has 1.5 dB to spare there. It counted 1 and 4 errors of 16,000 at -46 dBm and none at -45 dBm. With the model bench's parameter file from before the baseband's dominant pole and the gain changes of DR-46, a part at 23.7 mV counted 126 and 171 errors at -45 dBm there (model, run by hand).
+(Sensitivity at a bit-error rate of 1e-3, model, `runs/`.) A part at the 3-sigma offset reaches 1e-3 at -46.5 dBm at the hot, low-supply end of the ranges, so -45 dBm has 1.5 dB to spare there. It counted 1 and 4 errors of 16,000 at -46 dBm and none at -45 dBm. With the model bench's parameter file from before the baseband's dominant pole and the gain changes of DR-46, a part at 23.7 mV counted 126 and 171 errors at -45 dBm there (model, run by hand on that parameter file, which the model bench had made with the extracted rfcore and latch).
 
 `make tester MODE=count PIN=-45` sends the count command on the model's tester port and expects 104 to 152 ones of 256. MODE can also be count32, normal, bias or baseband.
 
