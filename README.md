@@ -68,7 +68,7 @@ rfcore is drawn by one Magic script (`layout/rfcore.tcl`), with every device fro
 | loads | RDn1 RDp1 RDp2 RDn2, with Cfp and Cfn on either side of the tail capacitor |
 | long rhigh and rppd | straight bars of at most 100 um in series, listed the same way in the schematic |
 
-`signoff run signoff/rfcore.toml` finds no DRC error in the kit's deck and an LVS match, and its one row, the gain on the extracted core, holds at the three corners. Its planted fault (`tests/faults/quad_drain_via.patch`, a drain via one strap too high in the quad) is caught by LVS. The receiver's own planted circuit fault (`tests/faults/tail_filter_to_vdd.patch`, the baseband tail filter returned to vdd) takes the worst mismatch sample of the supply rejection from 25.5 to -2.6 dB (`signoff sim signoff/moswur.toml supply_rejection --corner tt --samples 30` in a patched copy, schematic, before the hot-margin mend), and both faults were caught in the CI run above. Two more faults are caught in the same run. The negative latch-input bias resistor returned to vss (`tests/faults/latch_bias_to_vss.patch`) takes the model's count of 256 clk from 128 to 256 ones, because the model bench measures the standing difference at the latch pins (`signoff sim signoff/moswur.toml model --corner tt` in a patched copy, extracted rfcore). A 32-clk command time-out in the controller (`tests/faults/command_timeout_32clk.patch`) gives 42 failures in the logic bench, all with the tester at the slow end of its range.
+`signoff run signoff/rfcore.toml` finds no DRC error in the kit's deck and an LVS match, and its one row, the gain on the extracted core, holds at the three corners. Its planted fault (`tests/faults/quad_drain_via.patch`, a drain via one strap too high in the quad) is caught by LVS. The receiver's own planted circuit fault (`tests/faults/tail_filter_to_vdd.patch`, the baseband tail filter returned to vdd) takes the worst mismatch sample of the supply rejection from 25.5 to -2.6 dB (`signoff sim signoff/moswur.toml supply_rejection --corner tt --samples 30` in a patched copy, schematic, before the hot-margin mend), and both faults were caught in the CI run above. Two more faults are caught in the same run. The negative latch-input bias resistor returned to vss (`tests/faults/latch_bias_to_vss.patch`) holds lat_n 0.7 V below lat_p, so the model decides every bit a 1. It takes the 3-sigma part's bit errors at ff, 1.08 V, 125 C from 6 to 8,000 of 16,000 and the model's count of 256 clk from 128 to 256 ones, because the model bench measures the standing difference at the latch pins (`signoff sim signoff/moswur.toml model --corner ff_hot --at vdd=1.08 --at part_offset_mv=25` in a patched copy, extracted rfcore and latch). The fault is aimed at the bit-error row, whose rerun is one model-bench run where the count row needs three. A 32-clk command time-out in the controller (`tests/faults/command_timeout_32clk.patch`) gives 42 failures in the logic bench, all with the tester at the slow end of its range.
 
 The datasheet (`doc/datasheet.md`, written by `make datasheet` from the CI run above, the burst of `make sim` and the sweep records) collects these figures with its plots of gain against temperature, the match band, a burst at the latch input, the model's bit-error rate, the drawn core and the drawn latch.
 
@@ -191,7 +191,7 @@ The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simul
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout with its Python module, netgen, Python 3, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD with its flow scripts under `$FLOW_HOME` and Yosys, and `signoff`, the sign-off command. `make datasheet` also needs matplotlib (`python3 -m pip install matplotlib`). Only a `signoff run` that ends in SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, because the one sign-off row left in `signoff/pending` is one that signoff cannot probe on the extracted core, and its own stand-in check runs in `make test`. The list's other entries are the project's own open review items and the planned modes.
 
-On a fresh machine, this draws the core and decides the -45 dBm burst at tt, at 1.2 V and (for the hot low-supply margin row) at 1.08 V, and prints each decided bit against the sent one with its margin:
+On a fresh machine, this draws the core and decides the -45 dBm burst at tt and 1.2 V, and prints each decided bit against the sent one with its margin (`CORNER=ss_cold` or `CORNER=ff_hot` runs another corner at its own supply):
 
     make sim PIN=-45
 
