@@ -45,7 +45,7 @@ Every figure of the sign-off benches below comes from `signoff run signoff/moswu
 | bit errors of 16,000 at -46 dBm, latch at 26 mV, model (own row) | 16 | 0 | 0 | 0 |
 | the same at ff, 1.08 V, 125 C, latch at 25 mV (own row) | 16 | | | 6 |
 
-The thinnest margin is the supply rejection in the worst mismatch sample, 0.6 dB above the limit. The baseband gain that the 3-sigma part needed (DR-46) took it from 21.6 dB, because the dominant path is the detector's own ripple difference, which the baseband amplifies like the signal (up to -54.4 dB of vdd at det over the 30 samples, `signoff sim signoff/moswur.toml supply_rejection --corner tt --samples 30` run by hand with the same netlists). The same 30 samples at ss_cold and ff_hot, which the specification does not ask for, reach 15.2 and 19.9 dB (15.5 dB at ss_cold before the change), with the detector's difference at -45.5 dB of vdd in the worst one (`signoff sim signoff/moswur.toml supply_rejection --corner ss_cold,ff_hot --samples 30`, extracted rfcore). This is the first figure to improve, and its mend lies in the drawn core (DR-40). The next is the 3-sigma part at the hot, low-supply crossing, 6 errors against 16. In the `.ci/run` on a clean clone named above, the tt -45 dBm burst took 473 s of ngspice analysis, and the whole run took 26 min 43 s of wall time on 8 cores and 141.0 min of CPU time (user and system), of which the receiver's `signoff run` took 18.4 min for its rows and 6.8 min for its five planted faults. The run before this change took 18 min 27 s and 106.9 min. By our estimate from the model bench's run times, about 8 min of CPU of the difference are the new model rows and fault (a model-bench run at ff, 1.08 V, 125 C, the Verilator build and the 3-sigma part's 32,000 bits in each model-bench run, and the fault's rerun of that crossing). The rest is slower simulation with more runs sharing the cores: the tt burst took 337 s of analysis with the old baseband and 334 s with the new, run side by side in two worktrees of an otherwise quiet machine, against 473 s inside this CI run, so the budget's margin of 9 CPU minutes is thin.
+The thinnest margin is the supply rejection in the worst mismatch sample, 0.6 dB above the limit. The baseband gain that the 3-sigma part needed (DR-46) took it from 21.6 dB, because the dominant path is the detector's own ripple difference, which the baseband amplifies like the signal (up to -54.4 dB of vdd at det over the 30 samples, `signoff sim signoff/moswur.toml supply_rejection --corner tt --samples 30` run by hand with the same netlists). The same 30 samples at ss_cold and ff_hot, which the specification does not ask for, reach 15.2 and 19.9 dB (15.5 dB at ss_cold before the change), with the detector's difference at -45.5 dB of vdd in the worst one (`signoff sim signoff/moswur.toml supply_rejection --corner ss_cold,ff_hot --samples 30`, extracted rfcore). This is the first figure to improve, and its mend lies in the drawn core (DR-40). The next is the 3-sigma part at the hot, low-supply crossing, 6 errors against 16. In the last `.ci/run` on a clean clone (2026-12-24, the same figures), the tt -45 dBm burst took 509 s of ngspice analysis, and the whole run took 23 min 14 s of wall time on 8 cores and 142.5 min of CPU time (user and system), of which the receiver's `signoff run` took 19.4 min for its rows and 2.2 min for its five planted faults. That leaves 7.5 CPU minutes of the 150-minute budget, and the CPU time varies by several percent from run to run. The two runs before it, with the same design, took 26 min 43 s and 141.0 min, then 28 min 8 s and 152.8 min, over the budget. That run had `make sim` deciding a second tt burst at 1.08 V, which no row of tt needs, and the latch-bias fault rerunning the model bench at three corners. `make sim` now runs at the corner's own supply, and that fault reruns the one-run crossing row. The run before this change, with the earlier baseband, took 18 min 27 s and 106.9 min. By our estimate from the model bench's run times, about 7 min of CPU of the difference are the new model rows and fault (a model-bench run at ff, 1.08 V, 125 C, the Verilator build and the 3-sigma part's 32,000 bits in each model-bench run). The rest is slower simulation with more runs sharing the cores. The tt burst took 337 s of analysis with the old baseband and 334 s with the new, run side by side in two worktrees of an otherwise quiet machine, against 509 s inside CI.
 
 The decision margin is the smallest latch-input difference on the correct side at the decision edges. Its limit of 36 mV covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (24.7 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, extracted latch, against 25.2 mV on the schematic with the ramp bench before it) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The baseband's dominant pole took the 20 MHz ripple residue at the latch input at tt from about 9 mV to 0.6 mV (the burst's phase search at -42 dBm with 100 mV of ripple, `signoff sim signoff/moswur.toml burst --corner tt --at pin_dbm=-42 --at ripple_vpp=0.1`, extracted rfcore and latch, bbamp schematic, against DR-14's schematic figure before the pole). The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
 
