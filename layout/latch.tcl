@@ -4,14 +4,7 @@ drc off
 snap internal
 random seed 1
 load latch -force
-
-# position of an instance pin label, in the top cell
-proc pin {name} {
-    findlabel $name
-    lrange [box values] 0 1
-}
-proc px {name} { lindex [pin $name] 0 }
-proc py {name} { lindex [pin $name] 1 }
+source layout/draw.tcl
 
 # one-finger device with its channel centred on x y; flip puts the drain on the right
 proc place {name x y flip dev args} {
@@ -31,27 +24,6 @@ proc nmos {name x y w l flip args} {
 }
 proc pmos {name x y w l flip args} {
     eval place $name $x $y $flip sg13_lv_pmos w $w l $l topc 0 botc 0 viasrc 0 $args
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-# orthogonal path through the given points
-proc wire {layer w args} {
-    set h [expr {$w / 2.0}]
-    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
-        if {$x2 eq ""} break
-        rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-    }
-}
-
-# square pad
-proc sq {layer x y a} {
-    set h [expr {$a / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 # via stack between metal levels; 0.38 um pads meet the minimum metal area alone
@@ -78,13 +50,6 @@ proc up {name y} {
     set x [px $name]
     rect m1 [expr {$x - 0.15}] [py $name] [expr {$x + 0.15}] $y
     stack $x $y 1 3
-}
-
-# label on metal of the top cell
-proc tag {name layer x y {port 0}} {
-    sq $layer $x $y 0.2
-    label $name c $layer
-    if {$port} { port make }
 }
 
 # horizontal tap strip: diffusion, one contact row, Metal1

@@ -4,6 +4,7 @@ drc off
 snap internal
 random seed 1
 load rfcore -force
+source layout/draw.tcl
 
 proc place {name x y rot dev args} {
     box $x $y $x $y
@@ -25,29 +26,6 @@ proc cap {name x y w} {
     place $name $x $y 0 cap_cmim w $w l $w wmax 80 lmax 80
 }
 
-# position of an instance pin label, in the top cell
-proc pin {name} {
-    findlabel $name
-    lrange [box values] 0 1
-}
-proc px {name} { lindex [pin $name] 0 }
-proc py {name} { lindex [pin $name] 1 }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-# orthogonal path through the given points
-proc wire {layer w args} {
-    set h [expr {$w / 2.0}]
-    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
-        if {$x2 eq ""} break
-        rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-    }
-}
-
 # via stack between metal levels, with landing pads
 proc stack {x y from to} {
     for {set m $from} {$m <= $to} {incr m} {
@@ -66,14 +44,6 @@ proc stack {x y from to} {
             rect via$m [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         }
     }
-}
-
-# label on metal of the top cell
-proc tag {name layer x y {port 0}} {
-    box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    paint $layer
-    label $name c $layer
-    if {$port} { port make }
 }
 
 # substrate tap ring
