@@ -123,7 +123,9 @@ if ripple > 0
 end
 
 * burst and read-out
-tran 1n 33.4u
+* The step is capped at 10 ns, not at the 1 ns print step, so the read-out without a carrier
+* takes longer steps. The carrier holds the burst's steps far below either cap.
+tran 1n 33.4u 0 10n
 meas tran supply_avg avg i(vdd) from=2u to=18u
 let supply_ua = -supply_avg*1e6
 print supply_ua

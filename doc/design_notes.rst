@@ -81,7 +81,7 @@ Magic's full rule check on the first placement found four groups of errors, all 
 Drawn core: EXTBlock spacing
 ----------------------------
 
-The first ``signoff run signoff/rfcore.toml --only drc,lvs`` gave 27 EXTB.b errors. EXTBlock, made by growing each bar's PolyRes by 0.18 um, left shapes 0.12 um apart between the bars of an array. Fix: the KLayout step (``layout/rfcore_layers.py``) merges the grown shapes with a 0.2 um closing.
+The first ``signoff run signoff/rfcore.toml --only drc,lvs`` gave 27 EXTB.b errors. EXTBlock, made by growing each bar's PolyRes by 0.18 um, left shapes 0.12 um apart between the bars of an array. Fix: the KLayout step (``layout/res_layers.py``, then named for rfcore) merges the grown shapes with a 0.2 um closing.
 
 Drawn core: match detuned by extraction
 ---------------------------------------
@@ -177,3 +177,49 @@ The model put a part with the latch's 3-sigma offset (23.7 mV) at 302 and 415 er
 
 The adopted sizes put the pole at 1.2 MHz at tt, 0.9 MHz at ss_cold and 1.6 MHz at the crossing. With a 25 mV offset, the largest 3-sigma bound of 40 samples of the extracted latch there, the crossing counts 1 and 6 errors of 16,000 at -46 dBm. The first 0 at bb1 at ss_cold is -2.0 mV on the transistors, which the model meets within 0.63 dB. The extra gain costs supply rejection: the worst of 30 mismatch samples at tt fell from 21.6 to 20.6 dB, because the dominant path is the detector's own ripple difference amplified by the baseband (DR-40).
 
+
+Supply rejection in mismatch: the dominant paths
+------------------------------------------------
+
+The worst of 30 mismatch samples was 20.6, 15.2 and 19.9 dB at tt, ss_cold and ff_hot with the extracted core (DR-40). ``bench/blocks/mismatch_paths.spice`` puts one sigma of threshold or resistance into one device of each kind in turn and prints what it adds to the 1 MHz latch-input difference, scaled by the root of the number of like devices, with the root sum of squares as a one-sigma figure. On the schematic before the change the detector pair gave -33.6, -23.9 and -31.8 dB of vdd, stage 1's pair -35.4, -31.7 and -41.1 dB, the detector loads -42.6, -41.0 and -46.4 dB, and stage 2's pair, the gate-bias resistors and the stage-1 loads -53 dB or less. The one-sigma figure was 31.1, 23.2 and 31.1 dB, about 10.5, 8 and 11 dB above the worst of the 30 samples.
+
+Both pairs turn a common-mode current into a difference. The detector's gates, tail and loads all follow vdd, so the tail node carries the whole ripple across MT, whose output conductance (7.9 uA/V at tt in the operating point) then moves the tail current. A threshold offset splits that current unequally, and the same current keeps det from following vdd (0.89 of it), which leaves ripple across the short pair's drains. Stage 1's offset does not act in stage 1 at all. It unbalances stage 2 by about 7 mV at bb1 per millivolt, and stage 2 then turns bb1's common-mode ripple into a difference. A longer tail on stage 1 or stage 2 changed nothing there, so that path is paid for with stage 1's offset.
+
+Fix: the detector pair went from 4/0.3 to 8/0.6 um a finger and its tail and mirror from 6 to 24 um long, the detector loads from 0.5 by 26 to 1 by 52 um, and stage 1's pair from 24/1 to 48/2 um. Each pair keeps its W/L, so the currents and the gm/Id hold. The tail alone helped at ss_cold (13 dB with an ideal tail) but little at tt, and the larger pair alone the reverse, so both were needed. Twice the coupling capacitance, tried to win back the 1.3 dB of gate swing that the larger pair costs, took the rejection without mismatch at ff_hot from 26.5 to 20.3 dB, because lna_out does not follow vdd exactly and the signal gate then took more of its ripple than the replica gate took of vdd. The couplings stay at 300 fF. The one-sigma figure became 38.3, 32.6 and 39.6 dB, and the worst of 30 samples 27.9, 25.2 and 24.4 dB (``signoff sim`` of ``supply_rejection --samples 30`` on scratch copies, schematic). The gain to the detector gate fell from 24.2 to 22.9 dB at tt and from 22.4 to 21.1 dB at ss_cold (``gain``, schematic). The 3-sigma part at ff, 1.08 V, 125 C counted 0 errors of 16,000 at -46 dBm on the schematic (``model`` at that crossing with ``--schematic``).
+
+Cascode headroom
+----------------
+
+At ff_hot M2 had 285 mV across it against a saturation voltage of 276 mV, so the -45 dBm swing at lna_out (33 mV peak) took it into triode (DR-35). The gain bench now copies M1 and M2 at the core's own terminal voltages, because the extracted core has no device names to ask, and prints each device's margin to saturation after its node's peak swing. Fix: the divider's cascode tap moved down, with Rcas from 0.65 kohm of rppd to 4.5 kohm of rhigh and Rtop from 13.6 to 9.8 kohm, so the divider's total and its material hold. M2 now keeps 278, 408 and 75 mV at tt, ss_cold and ff_hot and 100 mV at ff, 1.08 V, 125 C, and M1 keeps 23 mV at that crossing, its smallest (``gain``, schematic). The gain varies by at most 0.67 dB from -40 to 125 C over the nine combinations (``gain_temp``, schematic).
+
+Gate ripple row on the extracted core
+-------------------------------------
+
+The gate ripple row stood pending as a fault of the tool, because signoff does not map a probe through moswur into the extracted rfcore. The ripple-path deck now places the receiver's blocks itself, as the test-pad deck does, so its probes reach the extracted core and the row runs in the sign-off. The schematic stand-in target is gone.
+
+Test mux: bias gate leakage at ff_hot
+-------------------------------------
+
+With two nmos in series, the bias gate's off leakage with the pad at vss read 587 pA at ff_hot on the schematic, over the 570 pA at which the current through vbias_f's 970 kohm filter moves the LNA bias by 0.1% of its 0.55 V (``signoff sim signoff/testmux.toml testmux_leak --corner tt,ss_cold,ff_hot --schematic``). It is MN5's subthreshold channel current, with bias_mid at about 35 mV. Longer nmos devices leak more here because of the halo implants, so a longer stack was no fix. Fix: a third minimum nmos (MN8) in series, its gate on sel_bias, brings the leakage to 365 pA on the schematic and on the extracted block. The bias gate's on-resistance at mid-rail rose from 67 to 92 kohm at tt, from 23 to 33 kohm at ff_hot and from 1.28 to 1.47 Mohm at ss_cold (``signoff sim bench/blocks.toml testmux``). The extra 0.18 Mohm adds about 0.02% to the bias mode's reading against its 1 Gohm load. The charge at the select edges stays under 0.14 fC at every corner before and after, a few tens of microvolts on Cf. Its sign and size move with where the operating point leaves the floating series nodes (bias_mid sits near 0.21 V with the gate off at tt), so the bench's charge figures do not compare the two stacks.
+
+Drawn test mux: baseband gate in two fingers
+--------------------------------------------
+
+The first drawing of ``layout/testmux.tcl`` split MN7 and MP7 into two fingers each. The extracted block then read 59.7 kohm for the baseband gate at mid-rail at ss_cold, against 45.9 kohm on the schematic, and 2.55 against 2.34 kohm at tt (the block bench through a scratch configuration with the layout). A schematic with the same split gave the same 59.7 kohm, so the cause was the model's narrow-width threshold shift and not the wiring. Fix: both devices are drawn as one finger as in the schematic, and the extracted block now reads the schematic's 2.34, 45.9 and 0.80 kohm at tt, ss_cold and ff_hot. The cell grew from 8.45 by 11.55 um to 8.45 by 14.45 um. The first rule check of that drawing also found NW.e at the lower ntap strip, which the NWell enclosed by 0.2 um against 0.24 um. The NWell edge now sits 0.3 um beyond the strip.
+
+Drawn core: via stacks on resistor ends
+---------------------------------------
+
+The first check of the redrawn core for the revised detector sizes gave 6 V1.a and 8 V1.b errors and one M1.b notch (``signoff run signoff/rfcore.toml``). The new via stacks on the resistor ends started at Metal1, and their Via1 landed on the generator's own Via1 at the bar ends, which leaves merged cuts of the wrong size on the 0.5 um bars and cuts too close together on the 1 um RD bars. Fix: those stacks start at Metal2 on the generator's pad. The notch came from the shorter Rtop units, whose bottom ends now sit 0.21 um below Rbot's when the divider row is centred on one line. The ndiv jumper now ends in a Metal1 block that covers Rbot's whole end pad.
+
+Drawn baseband: rule errors on the bar ends
+-------------------------------------------
+
+The first drawing of ``layout/bbamp.tcl`` failed LVS because the kit names the ends of a single resistor bar R1 and R2, without the index that an array's bars carry, so the script wired Rref_top and Rref_tap to stale positions. The script now asks for the unindexed names there. The kit's deck then found 92 M2.d errors on the Metal2 pads of the 0.5 um bar ends that only Metal1 reaches, one M1.b notch where the divider's tap left the joined ends of Rcm1 and Rcm2, and two V1.a errors where a via stack landed on the generator's own Via1 at the ends of Rnb. Fix: every small bar end gets a 0.44 um Metal2 square, the tap is drawn as wide as the gap between the two pads, and the stacks on Rnb start at Metal2.
+
+Drawn baseband: supply ripple turned into a difference by the wiring
+--------------------------------------------------------------------
+
+The first extracted drawing rejected the supply at 1 MHz by 49.5, 52.1 and 48.6 dB at tt, ss_cold and ff_hot, against 72 dB for the schematic (``psrr_db`` of the block bench, run on the extracted bbamp through a scratch configuration with the layout key). The bb1 nodes carry nearly the whole supply ripple through RL1. Both stage-1 drain straps started at their lowest drain strip, above the gate of M1p1, so each crossed two M1n gates and only one M1p gate, and in_n took 0.16 fF more from bb1 than in_p. With about 50 kohm at the pair's gates and 33 dB after them, that alone was worth about -52 dB at the latch. Fix: both straps of each pair start below the lowest pair finger, in both stages, which gave 60.9, 65.5 and 58.5 dB.
+
+The p and n bars of Rin were interleaved with both chains running from the bottom, so each chain's bars lay beside the other chain's earlier bars and the ends of the array differed. With vb_in at about -5 dB of the ripple at 1 MHz (123 kohm into 2 pF), a femtofarad of difference along a chain matters. The n chain now enters at the top bar, which makes Rin point-symmetric about its centre with the same jumpers, and vb_in leaves from the last bar of each chain along that bar to the axis. This path passed nearer the in_p line above Rin than the in_n side, and nearer the Cin_n plate below it than the Cin_p side, so vss shields on Metal3 run above and below the array. The rejection is now 67.5, 67.7 and 67.4 dB, and the gain at 1 MHz from det to bb is within 0.04 dB of the schematic's at all three corners.

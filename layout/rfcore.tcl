@@ -6,11 +6,15 @@ random seed 1
 load rfcore -force
 source layout/draw.tcl
 
+# rot in degrees, with a trailing f to flip left to right after the turn
 proc place {name x y rot dev args} {
     box $x $y $x $y
     eval magic::gencell sg13g2::$dev $name $args
     select cell $name
+    set flip [expr {[string index $rot end] eq "f"}]
+    set rot [string trimright $rot f]
     if {$rot != 0} { rotate $rot }
+    if {$flip} { sideways }
     set b [box values]
     move e [expr {$x - [lindex $b 0]}]um
     move n [expr {$y - [lindex $b 1]}]um
@@ -77,15 +81,15 @@ proc pad2 {x y} { rect m2 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22
 # bottom row: DC block next to rf_in, source bypass, detector filters
 cap cdc    0    0   58
 cap csrc  61.2  0   58
-cap cfp  123    0   26
+cap cfn  123    0   26
 cap cs   152.2  0   26
-cap cfn  181.4  0   26
+cap cfp  181.4  0   26
 
 # top row: bias filters, away from the RF path
 cap cf     0  112   60
 cap cfc   63.2 112  50
-cap ctf  116.4 112  58
-cap cfd  177.6 112  40
+cap cfd  116.4 112  40
+cap ctf  159.6 112  58
 
 # M1 row: dummy, five M1 fingers, the replica finger MR, dummy
 nmos dm1l 55.0  72.7 2 0.13 1
@@ -98,39 +102,50 @@ nmos m2   56.0  77.0 2 0.26 5
 res rs    51.0 60.5 0 rppd 2 10 6
 res rl    60.3 77.0 0 rppd 2 10.5 1
 # divider next to MR, centred on one line: Rcas1 Rtop1 Rbot Rtop2 Rcas2
-res rcas1 64.0 73.2 0 rppd 1 1 1
-res rtop1 66.0 72.7 0 rhigh 0.5 2 1
+res rcas1 64.0 73.0 0 rhigh 1 1.4 1
+res rtop1 66.0 72.99 0 rhigh 0.5 1.42 1
 res rbot  67.5 73.2 0 rppd 1 1 1
-res rtop2 69.5 72.7 0 rhigh 0.5 2 1
-res rcas2 71.0 73.2 0 rppd 1 1 1
+res rtop2 69.5 72.99 0 rhigh 0.5 1.42 1
+res rcas2 71.0 73.0 0 rhigh 1 1.4 1
 res riso  10.0 62.0 0 rhigh 0.5 37 1
 # Rfc4..Rfc1 on bars 0..3, Rf1..Rf3 on bars 4..6
 res rbias  4.0 101 90 rhigh 0.5 100 7
 cap ccas  30 62 20
 
-# detector quad MS1 MR1 MR2 MS2 between dummies, coupling pair above it
-foreach {name x} {dql 85.36 ms1 86.86 mr1 88.36 mr2 89.86 ms2 91.36 dqr 92.86} {
-    nmos $name $x 70.0 4 0.3 1
-}
-cap ccs   72 80 14
-cap ccr   92 80 14
-res rb    76.0 66.0 90 rppd 0.5 44 2
+# A half turn about the quad centre (xq, yq) maps the detector's front end onto itself with
+# the S and R halves swapped, so gate_s and gate_r see the same vss around them. The loads
+# and filters below mirror about the vertical axis through xq.
+set xq 165.8
+set yq 62.0
 
-# vias pulled back from the gate straps of the long devices
-place mtr 123 56 0 sg13_lv_nmos w 5 l 6 nf 4 conn_gates 1 viasrc 90 viadrn 90
-place mt  152 56 0 sg13_lv_nmos w 5 l 6 nf 8 conn_gates 1 viasrc 90 viadrn 90
+# quad: dummy, MS1 [S D], MR1 [D S], MR2 [S D], MS2 [D S], dummy, 1.8 um pitch
+foreach {name k rot} {dql 0 0 ms1 1 0f mr1 2 0 mr2 3 0f ms2 4 0 dqr 5 0f} {
+    place $name [expr {$xq + ($k - 2.5) * 1.8 - 0.64}] [expr {$yq - 4.37}] $rot sg13_lv_nmos w 8 l 0.6 nf 1
+}
+cap ccs [expr {$xq - 25.2}] [expr {$yq - 7.6}] 14
+cap ccr [expr {$xq + 10.0}] [expr {$yq - 7.6}] 14
+res rbs [expr {$xq - 25.0}] [expr {$yq - 12.25}] 90 rppd 0.5 44 1
+res rbr [expr {$xq - 19.86}] [expr {$yq + 11.75}] 90 rppd 0.5 44 1
+
+# RDn1 RDp1 RDp2 RDn2 from the top, centred on the axis
+res rd [expr {$xq - 26.43}] 33.0 90 rppd 1 52 4
+
+# tail pair side by side at the right edge, channels vertical, vias pulled back from the
+# gate straps
+place mtr 223 48.76 90 sg13_lv_nmos w 20 l 24 nf 4 conn_gates 1 viasrc 90 viadrn 90
+place mt  246 0 90 sg13_lv_nmos w 20 l 24 nf 8 conn_gates 1 viasrc 90 viadrn 90
+
+# bias bars; Rref and Rdet turned so that ntref and ntref_f end next to the tail pair
 nmos msr 111.5 88 2 0.3 1
-# RDn1 RDp1 RDp2 RDn2 from the top
-res rd   150.0 40 90 rppd 0.5 26 4
-res rref 116 86 90 rppd 0.5 54 2
+res rref 163 86 90f rppd 0.5 54 2
 res r3   116 91 90 rhigh 0.5 70 1
 res r2   116 94.3 90 rhigh 0.5 80 1
 # Rtf10..Rtf1 on bars 0..9, Rfd1 and Rfd2 on bars 10 and 11
-res rdet 116 97 90 rhigh 0.5 100 12
+res rdet 117 97 90f rhigh 0.5 100 12
 
 # tap rings on vss
 ring 54.2 71.95 62.77 76.19
-ring 84.56 69.3 94.64 75.44
+ring [expr {$xq - 5.94}] [expr {$yq - 5.07}] [expr {$xq + 5.94}] [expr {$yq + 5.07}]
 
 # ---------------------------------------------------------------- lna
 
@@ -169,9 +184,9 @@ wire m3 0.3 57.9 [expr {$yc + 0.48}] 57.9 [expr {$yc2 - 0.52}]
 # lna_out: M2 drains to RL and, on TopMetal1, to Ccs
 wire m3 0.3 61.3 [expr {$yc2 + 0.48}] [px rl/R2] [py rl/R2]
 v2 [px rl/R2] [py rl/R2]
-wire m3 0.3 61.3 [expr {$yc2 + 0.48}] 63.0 [expr {$yc2 + 0.48}] 63.0 82.0
-stack 63.0 82.0 3 6
-rect m6 62.15 81.15 73.5 82.85
+wire m3 0.3 61.3 [expr {$yc2 + 0.48}] 63.0 [expr {$yc2 + 0.48}] 63.0 79.15
+stack 63.0 79.15 3 6
+rect m6 62.15 78.3 149.05 80.0
 
 # vcas_f: M2 gate to Ccas
 set yt [expr {$yc2 + 1.22}]
@@ -213,7 +228,8 @@ rect m5 48.0 60.0 51.2 62.6
 stack 50.45 60.8 1 5
 
 # divider: vdd, ncas and ndiv below the row, ncas1 and ntop jumpers above it
-wire m1 0.2 [px rtop1/R2] [py rtop1/R2] [px rbot/R2] [py rtop1/R2] [px rbot/R2] [py rbot/R2]
+wire m1 0.2 [px rtop1/R2] [py rtop1/R2] [px rbot/R2] [py rtop1/R2]
+rect m1 [expr {[px rbot/R2] - 0.48}] [expr {[py rtop1/R2] - 0.1}] [expr {[px rbot/R2] + 0.48}] [expr {[py rbot/R2] + 0.145}]
 wire m1 0.2 [px rtop2/R2] [py rtop2/R2] [px rcas2/R2] [py rtop2/R2] [px rcas2/R2] [py rcas2/R2]
 foreach r {rcas1 rtop1 rtop2 rcas2} { v2 [px $r/R1] [py $r/R1] }
 wire m3 0.3 [px rtop1/R1] [py rtop1/R1] [px rtop1/R1] 76.3 [px rtop2/R1] 76.3 [px rtop2/R1] [py rtop2/R1]
@@ -253,196 +269,184 @@ rect m6 39.15 82.0 40.85 110.35
 rect m6 39.15 108.65 66.0 110.35
 rect m6 64.3 108.65 66.0 113.5
 
-# vdd: RL and Rcas, TopMetal1 from Ccr
+# vdd: RL and Rcas
 wire m1 0.3 [px rl/R1] [py rl/R1] [px rl/R1] 89.5
 stack [px rl/R1] 89.5 1 6
 wire m2 0.3 [px rl/R1] [py rl/R1] 63.5 [py rl/R1] 63.5 [py rcas1/R2] [px rcas1/R2] [py rcas1/R2]
 rect m6 60.45 88.65 62.15 98.7
-rect m6 60.45 97.0 100.0 98.7
-rect m6 98.0 94.0 100.0 98.7
 
 # ---------------------------------------------------------------- detector
 
-# quad straps: det_n high, det_p middle, tail low; gate_s on top, gate_r below
-set yq [py ms1/D]
-wire m3 0.3 [px ms1/D] [expr {$yq + 1.08}] [px ms2/D] [expr {$yq + 1.08}]
-wire m3 0.3 [px mr1/D] [expr {$yq + 0.28}] [px mr2/D] [expr {$yq + 0.28}]
-wire m3 0.3 [px ms1/S] [expr {$yq - 1.22}] [px ms2/S] [expr {$yq - 1.22}]
-foreach d {ms1 ms2} { tap2 $d/D 1.08 }
-foreach d {mr1 mr2} { tap2 $d/D 0.28 }
-foreach d {ms1 mr1 mr2 ms2} { tap2 $d/S -1.22 }
-set ygs [expr {$yq + 2.22}]
-set ygr [expr {$yq - 2.22}]
-foreach d {ms1 ms2} { v2 [expr {[px $d/D] + 0.34}] $ygs }
-foreach d {mr1 mr2} { v2 [expr {[px $d/D] + 0.34}] $ygr }
-foreach {x1 x2 xr} {85.36 86.34 84.63 92.86 93.84 94.57} {
-    rect m1 $x1 70.045 $x2 74.695
-    rect m1 [expr {min($x1, $xr)}] 72.2 [expr {max($x2, $xr)}] 72.5
+# quad straps, from the top: gate_s, tail, det_n, det_p, tail, gate_r
+set ygs [expr {$yq + 4.22}]
+set ygr [expr {$yq - 4.22}]
+set ydn [expr {$yq + 1.0}]
+set ydp [expr {$yq - 1.0}]
+wire m3 0.3 [expr {$xq - 10.6}] $ygs [expr {$xq + 4.65}] $ygs
+wire m3 0.3 [expr {$xq - 4.65}] $ygr [expr {$xq + 10.6}] $ygr
+wire m3 0.3 [expr {$xq - 8.2}] $ydn [expr {$xq + 4.65}] $ydn
+wire m3 0.3 [expr {$xq - 4.65}] $ydp [expr {$xq + 8.2}] $ydp
+foreach dy {3.0 -3.0} {
+    wire m3 0.3 [expr {$xq - 3.4}] [expr {$yq + $dy}] [expr {$xq + 3.4}] [expr {$yq + $dy}]
+    foreach d {ms1 mr1 mr2 ms2} { tap2 $d/S $dy }
+    stack $xq [expr {$yq + $dy}] 3 4
+}
+foreach d {ms1 ms2} { tap2 $d/D 1.0 }
+foreach d {mr1 mr2} { tap2 $d/D -1.0 }
+foreach d {ms1 ms2} { v2 [px $d/G] $ygs }
+foreach d {mr1 mr2} { v2 [px $d/G] $ygr }
+
+# dummies tied to the ring
+foreach {x1 x2 xr} [list [expr {$xq - 5.14}] [expr {$xq - 3.86}] [expr {$xq - 5.94}] \
+                         [expr {$xq + 3.86}] [expr {$xq + 5.14}] [expr {$xq + 5.94}]] {
+    rect m1 $x1 [expr {$yq - 4.325}] $x2 [expr {$yq + 4.325}]
+    rect m1 [expr {min($x1, $xr)}] [expr {$yq - 0.15}] [expr {max($x2, $xr)}] [expr {$yq + 0.15}]
 }
 
-# gate_s: Ccs bottom plate and Rbs
-set xs1 [expr {[px ms1/D] + 0.34}]
-set xs2 [expr {[px ms2/D] + 0.34}]
-wire m3 0.3 83.0 67.23 83.0 $ygs $xs2 $ygs
-wire m3 0.3 83.0 [py rb/R2_0] [px rb/R2_0] [py rb/R2_0]
-v2 [px rb/R2_0] [py rb/R2_0]
-wire m3 0.3 $xs1 $ygs $xs1 76.8 85.8 76.8
-stack 85.8 76.8 3 5
-rect m5 85.0 76.0 86.6 80.6
+# gate_s: Ccs bottom plate and Rbs; gate_r: Ccr bottom plate and Rbr
+stack [expr {$xq - 10.6}] $ygs 3 5
+stack [expr {$xq + 10.6}] $ygr 3 5
+stack [px rbs/R2] [py rbs/R2] 2 5
+stack [px rbr/R1] [py rbr/R1] 2 5
+rect m5 [expr {[px rbs/R2] - 0.31}] [expr {[py rbs/R2] - 0.31}] [expr {[px rbs/R2] + 0.31}] [expr {$yq - 7.2}]
+rect m5 [expr {[px rbr/R1] - 0.31}] [expr {$yq + 7.2}] [expr {[px rbr/R1] + 0.31}] [expr {[py rbr/R1] + 0.31}]
 
-# gate_r: Ccr bottom plate and Rbr
-set xr1 [expr {[px mr1/D] + 0.34}]
-set xr2 [expr {[px mr2/D] + 0.34}]
-wire m3 0.3 84.0 [py rb/R2_1] 84.0 $ygr 95.3 $ygr 95.3 76.8 93.4 76.8
-wire m3 0.3 84.0 [py rb/R2_1] [px rb/R2_1] [py rb/R2_1]
-v2 [px rb/R2_1] [py rb/R2_1]
-stack 93.4 76.8 3 5
-rect m5 92.6 76.0 94.2 80.6
+# lna_out and vdd onto the coupling pair's top plates, both from above
+rect m6 147.35 68.0 149.05 80.0
+rect m6 [expr {$xq + 16.75}] 68.0 [expr {$xq + 18.45}] 84.0
 
-# det_n, det_p and tail leave on Metal4
-stack [px ms2/D] [expr {$yq + 1.08}] 3 4
-stack [px mr2/D] [expr {$yq + 0.28}] 3 4
-stack [px ms2/S] [expr {$yq - 1.22}] 3 4
-set ydn [expr {$yq + 1.08}]
-set ydp [expr {$yq + 0.28}]
-set ytl [expr {$yq - 1.22}]
-wire m4 0.3 [px ms2/D] $ydn 186.0 $ydn
-wire m4 0.3 [px mr2/D] $ydp 146.0 $ydp
-wire m4 0.3 [px ms2/S] $ytl 165.0 $ytl
-
-# MT and MTr: drains high, sources low
-set yt0 [py mt/D0]
-set ytop [expr {$yt0 + 1.18}]
-set ybot [expr {$yt0 - 1.32}]
-set pitch 6.38
-for {set k 0} {$k <= 8} {incr k} {
-    set x [expr {[px mt/D0] + $k * $pitch}]
-    v2 $x [expr {$k % 2 ? $ybot : $ytop}]
+# det_n left and det_p right, down to RD and to Cfn and Cfp
+set yj 31.0
+foreach side {-1 1} {
+    set x [expr {$xq + $side * 8.2}]
+    set y [expr {$side < 0 ? $ydn : $ydp}]
+    stack $x $y 3 4
+    wire m4 0.3 $x [expr {$yq + 4.5}] $x $yj [expr {$xq + $side * 29.2}] $yj
+    stack [expr {$xq + $side * 29.2}] $yj 4 6
+    rect m6 [expr {$xq + $side * 29.2 - 0.85}] 26.0 [expr {$xq + $side * 29.2 + 0.85}] [expr {$yj + 0.85}]
 }
-for {set k 0} {$k <= 4} {incr k} {
-    set x [expr {[px mtr/D0] + $k * $pitch}]
-    v2 $x [expr {$k % 2 ? $ybot : $ytop}]
+
+# tail: quad straps down the axis to the Cs top plate and the MT drains
+wire m4 0.3 $xq [expr {$yq + 4.8}] $xq $yj
+stack $xq $yj 3 6
+rect m6 [expr {$xq - 0.85}] 26.0 [expr {$xq + 0.85}] [expr {$yj + 0.85}]
+wire m3 0.3 $xq $yj $xq 13.0 252.37 13.0
+
+# RD: vdd on RDn1 left and RDp1 right, ndp joined on the left, ndn on the right,
+# det_n on RDn2 left, det_p on RDp2 right
+foreach p {R2_0 R1_1} {
+    stack [px rd/$p] [py rd/$p] 2 5
+    wire m5 0.4 [px rd/$p] [py rd/$p] [px rd/$p] 26.5
 }
-wire m3 0.3 [px mt/D0] $ytop [expr {[px mt/D0] + 8 * $pitch}] $ytop
-wire m3 0.3 [px mtr/S1] $ybot [px mt/S7] $ybot
+foreach p {R2_3 R1_2} {
+    stack [px rd/$p] [py rd/$p] 2 4
+    wire m4 0.3 [px rd/$p] [py rd/$p] [px rd/$p] $yj
+}
+wire m1 0.2 [px rd/R2_1] [py rd/R2_1] [px rd/R2_2] [py rd/R2_2]
+set x [expr {[px rd/R1_0] + 0.9}]
+wire m1 0.2 [px rd/R1_0] [py rd/R1_0] $x [py rd/R1_0] $x [py rd/R1_3] [px rd/R1_3] [py rd/R1_3]
 
-# tail to MT and the Cs top plate
-wire m4 0.3 165.0 $ytl 165.0 $ytop
-stack 165.0 $ytop 3 4
-rect m6 159.15 26.0 160.85 [expr {$ytop + 0.85}]
-stack 160.0 $ytop 3 6
-
-# ntref: MTr drains and gate, Rref2, Rtf1
-set ygt [expr {$yt0 + 2.72}]
-set xg [expr {[px mtr/D0] + 2 * $pitch}]
-wire m3 0.3 $xg $ytop $xg $ygt
-v2 $xg $ygt
-wire m3 0.3 [px rdet/R2_9] [py rdet/R2_9] 113.6 [py rdet/R2_9] 113.6 $ytop [expr {[px mtr/D0] + 4 * $pitch}] $ytop
-v2 [px rdet/R2_9] [py rdet/R2_9]
-wire m3 0.3 113.6 [py rref/R2_1] [px rref/R2_1] [py rref/R2_1]
-v2 [px rref/R2_1] [py rref/R2_1]
-
-# ntref_f: Rtf10, Ctf and the MT gate
-wire m1 0.3 [px rdet/R2_0] [py rdet/R2_0] [px rdet/R2_0] 110.5 118.85 110.5
-stack 118.85 110.5 1 6
-rect m6 118.0 109.65 119.7 113.5
-wire m3 0.3 118.85 110.5 118.85 62.5 153.0 62.5 153.0 $ygt
-v2 153.0 $ygt
-
-# Rtf and Rfd bar jumpers
-set xl [px rdet/R2_0]
-set xr [px rdet/R1_0]
-foreach {a b} {9 8 7 6 5 4 3 2 1 0 11 10} { wire m1 0.2 $xr [py rdet/R1_$a] $xr [py rdet/R1_$b] }
-foreach {a b} {8 7 6 5 4 3 2 1} { wire m1 0.2 $xl [py rdet/R2_$a] $xl [py rdet/R2_$b] }
-
-# vdet_f: Rfd2, Rbs and Rbr, Cfd
-wire m1 0.3 $xl [py rdet/R2_11] $xl 96.0
+# vdet_f: Rfd2 to Cfd, then down to Rbr, along the axis and up to Rbs, a half turn apart
+set xl [px rdet/R1_0]
+set xr [px rdet/R2_0]
+set xv [px rbr/R2]
+wire m1 0.3 $xl [py rdet/R1_11] $xl 96.0
 stack $xl 96.0 1 5
-rect m1 [expr {[px rb/R1_0] - 0.185}] [expr {[py rb/R1_1] - 0.23}] 121.8 [expr {[py rb/R1_0] + 0.23}]
-stack 121.6 66.74 1 5
-wire m5 0.4 $xl 96.0 121.6 96.0 121.6 66.74
-wire m5 0.4 121.6 96.0 200.0 96.0 200.0 110.0
-stack 200.0 110.0 5 6
-rect m6 199.15 109.15 200.85 113.5
+stack 121.6 96.0 5 6
+rect m6 120.75 95.15 122.45 113.5
+stack $xv [py rbr/R2] 2 5
+stack [px rbs/R1] [py rbs/R1] 2 5
+wire m5 0.4 $xl 96.0 $xv 96.0 $xv [py rbr/R2]
+wire m5 0.4 $xv [expr {$yq + 13.5}] $xq [expr {$yq + 13.5}] $xq [expr {$yq - 13.5}] \
+    [px rbs/R1] [expr {$yq - 13.5}] [px rbs/R1] [py rbs/R1]
+
+# Rtf and Rfd bar jumpers: Rtf on the left from 9-8, Rtf on the right from 8-7, Rfd on the right
+foreach {a b} {9 8 7 6 5 4 3 2 1 0} { wire m1 0.2 $xl [py rdet/R1_$a] $xl [py rdet/R1_$b] }
+foreach {a b} {8 7 6 5 4 3 2 1 11 10} { wire m1 0.2 $xr [py rdet/R2_$a] $xr [py rdet/R2_$b] }
 
 # nvdet: Rfd1, R2 and the MSr diode; nsh to R3
 rect m1 111.52 90.25 111.8 90.695
-wire m2 0.3 $xl [py rdet/R2_10] 114.8 [py rdet/R2_10] 114.8 92.6 [px msr/G] 92.6 [px msr/G] [py msr/G]
+wire m2 0.3 $xl [py rdet/R1_10] 114.8 [py rdet/R1_10] 114.8 92.6 [px msr/G] 92.6 [px msr/G] [py msr/G]
 wire m2 0.3 114.8 [py r2/R2] [px r2/R2] [py r2/R2]
 wire m2 0.3 [px msr/S] [py msr/S] 113.5 [py msr/S] 113.5 [py r3/R2] [px r3/R2] [py r3/R2]
 
-# Rref: vdd on bar 0, nref jumper on the right
+# ntref_f: Rtf10 to the Ctf top plate and the MT gate strap
+wire m1 0.3 $xr [py rdet/R2_0] $xr 110.2 217.15 110.2
+stack 217.15 110.2 1 6
+rect m6 216.3 109.35 218.0 113.5
+wire m4 0.3 217.15 110.2 246.15 110.2
+stack 246.15 110.2 2 4
+
+# ntref: Rtf1 and Rref2 to the MTr gate strap, joined to the drains on Metal4
+wire m2 0.3 $xr [py rdet/R2_9] 223.15 [py rdet/R2_9]
+wire m2 0.3 [px rref/R2_1] [py rref/R2_1] 223.15 [py rref/R2_1]
+stack 223.15 104.0 2 4
+stack 237.37 104.0 3 4
+wire m4 0.3 223.15 104.0 237.37 104.0
+
+# Rref: vdd on bar 0, nref jumper on the left
 wire m1 0.2 [px rref/R1_0] [py rref/R1_0] [px rref/R1_1] [py rref/R1_1]
-wire m1 0.3 [px rref/R2_0] [py rref/R2_0] 115.2 [py rref/R2_0] 115.2 84.5
-stack 115.2 84.5 1 6
+stack [px rref/R2_0] [py rref/R2_0] 2 6
+rect m6 [expr {[px rref/R2_0] - 0.85}] 84.5 [expr {[px rref/R2_0] + 0.85}] [expr {[py rref/R2_0] + 0.85}]
 
-# RD: vdd on bars 0 and 1, det_p on bar 2, det_n on bar 3, halves joined on the right
-set xdl [px rd/R2_0]
-set xdr [px rd/R1_0]
-rect m1 148.3 [expr {[py rd/R2_1] - 0.23}] [expr {$xdl + 0.14}] [expr {[py rd/R2_0] + 0.23}]
-stack 148.5 [expr {([py rd/R2_0] + [py rd/R2_1]) / 2.0}] 1 5
-wire m5 0.4 148.5 [expr {([py rd/R2_0] + [py rd/R2_1]) / 2.0}] 148.5 27.0
-wire m1 0.2 $xdr [py rd/R1_1] $xdr [py rd/R1_2]
-v2 $xdr [py rd/R1_0]
-v2 $xdr [py rd/R1_3]
-wire m3 0.3 $xdr [py rd/R1_0] $xdr [py rd/R1_3]
-
-# det_p: quad, Cfp and RDp2
-stack 146.0 $ydp 4 5
-wire m5 0.4 146.0 $ydp 146.0 30.0
-stack 146.0 30.0 5 6
-rect m6 145.15 26.0 146.85 30.85
-stack 146.0 [py rd/R2_2] 2 5
-wire m2 0.3 146.0 [py rd/R2_2] $xdl [py rd/R2_2]
-
-# det_n: quad, Cfn and RDn2
-stack 186.0 $ydn 4 5
-wire m5 0.4 186.0 $ydn 186.0 30.0
-stack 186.0 30.0 5 6
-rect m6 185.15 26.0 186.85 30.85
-stack 186.0 [py rd/R2_3] 4 5
-wire m4 0.3 186.0 [py rd/R2_3] $xdl [py rd/R2_3]
-stack $xdl [py rd/R2_3] 2 4
+# MTr and MT: sources on the left strap of MTr and the right strap of MT
+set pitch 24.38
+wire m3 0.3 229.37 73.29 229.37 122.05
+wire m3 0.3 237.37 48.91 237.37 146.43
+for {set k 0} {$k <= 4} {incr k} {
+    v2 [expr {$k % 2 ? 229.37 : 237.37}] [expr {48.91 + $k * $pitch}]
+}
+wire m3 0.3 252.37 0.0 252.37 195.19
+wire m3 0.3 260.37 -2.5 260.37 170.81
+for {set k 0} {$k <= 8} {incr k} {
+    v2 [expr {$k % 2 ? 260.37 : 252.37}] [expr {0.15 + $k * $pitch}]
+}
 
 # ---------------------------------------------------------------- supplies
 
-# vss: Metal5 from the bottom plates of Csrc, Ccas, Cf, Cfc and Ctf
+# vss: Metal5 from the bottom plates of Csrc, Ccas, Cf and Cfc; the tail pair's sources,
+# taps, R3 and Ctf reach Csrc under the bottom row
 rect m5 51.2 63.0 67.3 64.0
 rect m5 66.3 59.0 67.3 64.0
 rect m5 30.0 83.0 32.0 112.2
 rect m5 61.0 113.0 63.4 115.0
-rect m5 114.2 113.0 116.6 115.0
-stack 89.6 69.45 1 5
-wire m5 0.4 89.6 69.45 89.6 59.0
-stack 131.0 $ybot 3 5
-wire m5 0.4 131.0 $ybot 119.0 $ybot
-wire m1 0.3 [px r3/R1] [py r3/R1] 188.0 [py r3/R1]
-stack 188.0 [py r3/R1] 1 5
-wire m5 0.4 188.0 [py r3/R1] 188.0 $ybot
-stack 188.0 $ybot 3 5
+wire m3 0.3 260.37 -2.5 118.0 -2.5
+stack 118.0 -2.5 3 5
+rect m5 117.6 -2.9 118.4 0.8
+ring 221.6 48.76 221.9 146.58
+ring 244.72 0 245.02 195.34
+ring 267.6 0 267.9 195.34
+wire m4 0.3 221.75 80.0 267.75 80.0
+foreach x {229.37 260.37} { stack $x 80.0 3 4 }
+foreach x {221.75 244.87 267.75} { stack $x 80.0 1 4 }
+v2 [px r3/R1] [py r3/R1]
+wire m3 0.3 [px r3/R1] [py r3/R1] 229.37 [py r3/R1]
+rect m5 218.0 149.6 260.6 150.4
+stack 260.37 150.0 3 5
 
-# vdd: Metal5 spine from the detector filter plates to Cfd, TopMetal1 to Ccr
+# vdd: TopMetal1 from RL along two rails, Metal5 spine to the detector filter plates
+rect m6 60.45 97.0 116.35 98.7
+rect m6 98.0 83.65 100.0 98.7
+rect m6 98.0 83.65 219.85 85.35
 rect m5 150.0 2.0 152.4 25.0
 rect m5 179.2 2.0 181.6 25.0
-rect m5 208.4 10.0 214.0 12.0
-rect m5 212.0 10.0 214.0 112.5
-wire m1 0.3 [px r2/R1] [py r2/R1] 198.5 [py r2/R1]
-stack 198.5 [py r2/R1] 1 5
-wire m5 0.4 198.5 [py r2/R1] 213.0 [py r2/R1]
-stack 213.0 84.5 5 6
-rect m6 106.0 83.65 213.85 85.35
+rect m5 207.0 10.0 212.0 12.0
+rect m5 210.0 10.0 212.0 85.35
+stack 211.0 84.5 5 6
+stack 115.5 97.85 5 6
+rect m5 115.1 97.5 115.9 112.6
+rect m5 115.1 111.8 117.2 112.6
+stack [px r2/R1] [py r2/R1] 2 6
+rect m6 [expr {[px r2/R1] - 0.85}] 84.5 [expr {[px r2/R1] + 0.85}] [expr {[py r2/R1] + 0.85}]
 
-# substrate taps beside MSr and under MT and MTr
+# substrate tap beside MSr
 ring 110.6 88.0 110.9 90.74
-ring 122.8 54.8 203.6 55.1
-stack 131.0 54.95 1 3
-wire m3 0.3 131.0 54.95 131.0 $ybot
 
 # Metal2 landing area on the small generator pads
-foreach r {riso rtop1 rtop2 r2 r3} {
+foreach r {riso rtop1 rtop2 r2 r3 rbs rbr} {
     foreach e {R1 R2} { pad2 [px $r/$e] [py $r/$e] }
 }
-foreach {r n} {rbias 7 rdet 12 rb 2 rref 2 rd 4} {
+foreach {r n} {rbias 7 rdet 12 rref 2} {
     for {set i 0} {$i < $n} {incr i} {
         foreach e {R1 R2} { pad2 [px $r/${e}_$i] [py $r/${e}_$i] }
     }
@@ -452,10 +456,10 @@ foreach d {dm1l mr dm1r} {
     rect m2 [expr {$x - 0.2}] 75.145 [expr {$x + 0.2}] 75.545
     rect m2 [expr {$x - 0.2}] 72.345 [expr {$x + 0.2}] 72.745
 }
-foreach d {dql ms1 mr1 mr2 ms2 dqr} {
-    set x [expr {[px $d/D] + 0.34}]
-    rect m2 [expr {$x - 0.2}] 74.445 [expr {$x + 0.2}] 74.845
-    rect m2 [expr {$x - 0.2}] 69.895 [expr {$x + 0.2}] 70.295
+foreach k {0 1 2 3 4 5} {
+    set x [expr {$xq + ($k - 2.5) * 1.8}]
+    rect m2 [expr {$x - 0.2}] [expr {$yq + 4.075}] [expr {$x + 0.2}] [expr {$yq + 4.475}]
+    rect m2 [expr {$x - 0.2}] [expr {$yq - 4.475}] [expr {$x + 0.2}] [expr {$yq - 4.075}]
 }
 foreach y {87.895 90.445} {
     rect m2 [expr {[px msr/G] - 0.2}] $y [expr {[px msr/G] + 0.2}] [expr {$y + 0.4}]
@@ -465,19 +469,19 @@ foreach y {87.895 90.445} {
 
 tag rf_in m6 2.0 30.0 1
 tag vbias_f m1 2.0 105.0 1
-tag det_p m4 120.0 $ydp 1
-tag det_n m4 120.0 $ydn 1
+tag det_p m4 [expr {$xq + 8.2}] 45.0 1
+tag det_n m4 [expr {$xq - 8.2}] 45.0 1
 tag vdd m6 150.0 84.5 1
 tag vss m5 60.0 63.5 1
 tag xlna/gate m4 57.9 65.0
 tag xlna/src m3 58.0 [expr {$yc - 0.47}]
 tag lna_out m3 60.6 [expr {$yc2 + 0.48}]
 tag xbias/nmr m3 62.5 [expr {$yc + 0.48}]
-tag xdet/gate_s m3 83.0 70.0
-tag xdet/gate_r m3 84.0 68.0
-tag xdet/tail m4 100.0 $ytl
-tag xdet/vdet_f m5 121.6 80.0
-tag xdet/ntref_f m3 118.85 80.0
+tag xdet/gate_s m3 [expr {$xq - 7.0}] $ygs
+tag xdet/gate_r m3 [expr {$xq + 7.0}] $ygr
+tag xdet/tail m4 $xq 40.0
+tag xdet/vdet_f m5 $xq [expr {$yq + 10.0}]
+tag xdet/ntref_f m4 230.0 110.2
 
 gds write build/layout/rfcore.gds
 quit -noprompt

@@ -15,25 +15,54 @@ XMref nbias nbias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8
 XCvb vb_in vss cap_cmim w=36.5u l=36.5u     $ 2 pF, quiets the input bias node
 * The reference current moves 1.3 times as fast as vdd. Unfiltered, supply ripple
 * moved both tails and, through mismatch, the difference at the latch.
-XRnb nbias nbias_f vss rhigh w=0.5u l=1000u b=0     $ 3.2 M, with Cnb a 10 kHz pole: 1 MHz ripple down 40 dB
+* 3.2 M in ten 100 um bars, with Cnb a 10 kHz pole: 1 MHz ripple down 40 dB
+XRnb1 nbias nnb1 vss rhigh w=0.5u l=100u b=0
+XRnb2 nnb1 nnb2 vss rhigh w=0.5u l=100u b=0
+XRnb3 nnb2 nnb3 vss rhigh w=0.5u l=100u b=0
+XRnb4 nnb3 nnb4 vss rhigh w=0.5u l=100u b=0
+XRnb5 nnb4 nnb5 vss rhigh w=0.5u l=100u b=0
+XRnb6 nnb5 nnb6 vss rhigh w=0.5u l=100u b=0
+XRnb7 nnb6 nnb7 vss rhigh w=0.5u l=100u b=0
+XRnb8 nnb7 nnb8 vss rhigh w=0.5u l=100u b=0
+XRnb9 nnb8 nnb9 vss rhigh w=0.5u l=100u b=0
+XRnb10 nnb9 nbias_f vss rhigh w=0.5u l=100u b=0
 XCnb nbias_f vss cap_cmim w=58u l=58u     $ 5 pF
 
 * input coupling
 XCin_p det_p in_p cap_cmim w=44.7u l=44.7u     $ 3 pF, so the pair's gate takes less of the signal
 XCin_n det_n in_n cap_cmim w=44.7u l=44.7u
-XRin_p in_p vb_in vss rhigh w=0.5u l=547u b=0     $ 1.77 M, 30 kHz with 3 pF
-XRin_n in_n vb_in vss rhigh w=0.5u l=547u b=0
+* 1.77 M in six 91 um bars a side, 30 kHz with 3 pF
+XRin_p1 in_p nin_p1 vss rhigh w=0.5u l=91.2u b=0
+XRin_p2 nin_p1 nin_p2 vss rhigh w=0.5u l=91.2u b=0
+XRin_p3 nin_p2 nin_p3 vss rhigh w=0.5u l=91.2u b=0
+XRin_p4 nin_p3 nin_p4 vss rhigh w=0.5u l=91.2u b=0
+XRin_p5 nin_p4 nin_p5 vss rhigh w=0.5u l=91.2u b=0
+XRin_p6 nin_p5 vb_in vss rhigh w=0.5u l=91.2u b=0
+XRin_n1 in_n nin_n1 vss rhigh w=0.5u l=91.2u b=0
+XRin_n2 nin_n1 nin_n2 vss rhigh w=0.5u l=91.2u b=0
+XRin_n3 nin_n2 nin_n3 vss rhigh w=0.5u l=91.2u b=0
+XRin_n4 nin_n3 nin_n4 vss rhigh w=0.5u l=91.2u b=0
+XRin_n5 nin_n4 nin_n5 vss rhigh w=0.5u l=91.2u b=0
+XRin_n6 nin_n5 vb_in vss rhigh w=0.5u l=91.2u b=0
 
 * stage 1, linear, about 17 dB
 * Mirror units are repeated because one 16 um wide device mirrors 40% high in weak inversion.
-XM1p bb1_n in_p tail1 vss sg13_lv_nmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u    $ wide for gm/Id near weak inversion
-XM1n bb1_p in_n tail1 vss sg13_lv_nmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+* Its offset unbalances stage 2, which then turns the common-mode ripple at bb1 into a
+* difference. 48 by 2 um halves that offset against 24 by 1 um at the same gm/Id.
+* two fingers a side, drawn ABBA
+XM1p1 bb1_n in_p tail1 vss sg13_lv_nmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u    $ wide for gm/Id near weak inversion
+XM1p2 bb1_n in_p tail1 vss sg13_lv_nmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XM1n1 bb1_p in_n tail1 vss sg13_lv_nmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XM1n2 bb1_p in_n tail1 vss sg13_lv_nmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 XMt1a tail1 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ four Mref units, 24 uA
 XMt1b tail1 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMt1c tail1 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMt1d tail1 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRL1p vdd bb1_p vss rppd w=1u l=150u b=0     $ 39 k, gm RL of 7.1 at tt
-XRL1n vdd bb1_n vss rppd w=1u l=150u b=0
+* 39 k in two halves for the interleaved loads, gm RL of 7.1 at tt
+XRL1p1 vdd nl1p vss rppd w=1u l=75u b=0
+XRL1p2 nl1p bb1_p vss rppd w=1u l=75u b=0
+XRL1n1 vdd nl1n vss rppd w=1u l=75u b=0
+XRL1n2 nl1n bb1_n vss rppd w=1u l=75u b=0
 
 * noise bandwidth
 * The latch samples the instantaneous difference, so every hertz that reaches it adds noise.
@@ -45,14 +74,19 @@ XCbw_b bb1_n bb1_p cap_cmim w=25u l=25u
 
 * stage 2, limiting
 * A wide pair for gm/Id when hot, where its drains have only 0.17 V above the tail.
-XM2p bb_n bb1_p tail2 vss sg13_lv_nmos w=128u l=1u as=43.52p ad=43.52p ps=256.68u pd=256.68u
-XM2n bb_p bb1_n tail2 vss sg13_lv_nmos w=128u l=1u as=43.52p ad=43.52p ps=256.68u pd=256.68u
+XM2p1 bb_n bb1_p tail2 vss sg13_lv_nmos w=64u l=1u as=21.76p ad=21.76p ps=128.68u pd=128.68u
+XM2p2 bb_n bb1_p tail2 vss sg13_lv_nmos w=64u l=1u as=21.76p ad=21.76p ps=128.68u pd=128.68u
+XM2n1 bb_p bb1_n tail2 vss sg13_lv_nmos w=64u l=1u as=21.76p ad=21.76p ps=128.68u pd=128.68u
+XM2n2 bb_p bb1_n tail2 vss sg13_lv_nmos w=64u l=1u as=21.76p ad=21.76p ps=128.68u pd=128.68u
 XMt2a tail2 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ four Mref units, 24 uA
 XMt2b tail2 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMt2c tail2 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMt2d tail2 nbias_f vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRL2p vdd bb_p vss rppd w=1u l=116u b=0     $ 30 k, as much as the hot, low-supply headroom allows
-XRL2n vdd bb_n vss rppd w=1u l=116u b=0
+* 30 k in two halves, as much as the hot, low-supply headroom allows
+XRL2p1 vdd nl2p vss rppd w=1u l=58u b=0
+XRL2p2 nl2p bb_p vss rppd w=1u l=58u b=0
+XRL2n1 vdd nl2n vss rppd w=1u l=58u b=0
+XRL2n2 nl2n bb_n vss rppd w=1u l=58u b=0
 
 * latch common mode, 0.6 vdd
 * Equal 40 k segments, two above and three below, so the ratio holds over process.
@@ -66,22 +100,24 @@ XCcm vcm_lat vss cap_cmim w=36.5u l=36.5u     $ 2 pF, 1.7 MHz with the 48 k divi
 * latch-input coupling
 XClat_p bb_p lat_p cap_cmim w=36.5u l=36.5u     $ 2 pF, swamps latch gate and kickback
 XClat_n bb_n lat_n cap_cmim w=36.5u l=36.5u
-XRlat_p lat_p vcm_lat vss rhigh w=0.5u l=820u b=0     $ 2.65 M, 30 kHz with 2 pF
-XRlat_n lat_n vcm_lat vss rhigh w=0.5u l=820u b=0
+* 2.65 M in nine 91 um bars a side, 30 kHz with 2 pF
+XRlat_p1 lat_p nlat_p1 vss rhigh w=0.5u l=91.1u b=0
+XRlat_p2 nlat_p1 nlat_p2 vss rhigh w=0.5u l=91.1u b=0
+XRlat_p3 nlat_p2 nlat_p3 vss rhigh w=0.5u l=91.1u b=0
+XRlat_p4 nlat_p3 nlat_p4 vss rhigh w=0.5u l=91.1u b=0
+XRlat_p5 nlat_p4 nlat_p5 vss rhigh w=0.5u l=91.1u b=0
+XRlat_p6 nlat_p5 nlat_p6 vss rhigh w=0.5u l=91.1u b=0
+XRlat_p7 nlat_p6 nlat_p7 vss rhigh w=0.5u l=91.1u b=0
+XRlat_p8 nlat_p7 nlat_p8 vss rhigh w=0.5u l=91.1u b=0
+XRlat_p9 nlat_p8 vcm_lat vss rhigh w=0.5u l=91.1u b=0
+XRlat_n1 lat_n nlat_n1 vss rhigh w=0.5u l=91.1u b=0
+XRlat_n2 nlat_n1 nlat_n2 vss rhigh w=0.5u l=91.1u b=0
+XRlat_n3 nlat_n2 nlat_n3 vss rhigh w=0.5u l=91.1u b=0
+XRlat_n4 nlat_n3 nlat_n4 vss rhigh w=0.5u l=91.1u b=0
+XRlat_n5 nlat_n4 nlat_n5 vss rhigh w=0.5u l=91.1u b=0
+XRlat_n6 nlat_n5 nlat_n6 vss rhigh w=0.5u l=91.1u b=0
+XRlat_n7 nlat_n6 nlat_n7 vss rhigh w=0.5u l=91.1u b=0
+XRlat_n8 nlat_n7 nlat_n8 vss rhigh w=0.5u l=91.1u b=0
+XRlat_n9 nlat_n8 vcm_lat vss rhigh w=0.5u l=91.1u b=0
 
-* estimated wire capacitance
-Cw_in_p in_p vss 3f
-Cw_in_n in_n vss 3f
-Cw_bb1_p bb1_p vss 4f
-Cw_bb1_n bb1_n vss 4f
-Cw_bb_p bb_p vss 5f
-Cw_bb_n bb_n vss 5f
-Cw_lat_p lat_p vss 5f
-Cw_lat_n lat_n vss 5f
-Cw_tail1 tail1 vss 2f
-Cw_tail2 tail2 vss 2f
-Cw_nbias nbias vss 4f
-Cw_nbias_f nbias_f vss 4f
-Cw_vb_in vb_in vss 4f
-Cw_vcm_lat vcm_lat vss 4f
 .ends bbamp

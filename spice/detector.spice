@@ -4,29 +4,32 @@
 * coupling and gate bias
 XCcs lna_out gate_s cap_cmim w=14u l=14u
 XCcr vdd gate_r cap_cmim w=14u l=14u
-* 300 fF each and equal, so supply ripple reaches both gates alike
+* 300 fF each and equal, so supply ripple reaches both gates alike. Larger, they pass
+* more of the ripple that lna_out carries and vdd does not
 XRbs vdet_f gate_s vss rppd w=0.5u l=44u b=0
 XRbr vdet_f gate_r vss rppd w=0.5u l=44u b=0
 * 22 kohm with Cc puts the high-pass near 24 MHz
 
 * signal and replica pair, two fingers each for the common-centroid quad
-XMS1 det_n gate_s tail vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.1p ad=1.1p ps=8.6u pd=8.6u
-XMS2 det_n gate_s tail vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.1p ad=1.1p ps=8.6u pd=8.6u
-XMR1 det_p gate_r tail vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.1p ad=1.1p ps=8.6u pd=8.6u
-XMR2 det_p gate_r tail vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.1p ad=1.1p ps=8.6u pd=8.6u
-* 15 uA in 8 um puts each side near weak inversion (gm/Id about 19)
+XMS1 det_n gate_s tail vss sg13_lv_nmos w=8u l=0.6u ng=1 as=2.2p ad=2.2p ps=16.6u pd=16.6u
+XMS2 det_n gate_s tail vss sg13_lv_nmos w=8u l=0.6u ng=1 as=2.2p ad=2.2p ps=16.6u pd=16.6u
+XMR1 det_p gate_r tail vss sg13_lv_nmos w=8u l=0.6u ng=1 as=2.2p ad=2.2p ps=16.6u pd=16.6u
+XMR2 det_p gate_r tail vss sg13_lv_nmos w=8u l=0.6u ng=1 as=2.2p ad=2.2p ps=16.6u pd=16.6u
+* 15 uA in 16 um puts each side near weak inversion. Four times the area of the first
+* sizing halves the pair's threshold mismatch, which splits the tail's supply ripple unequally
 
 * shared tail
-XMT tail ntref_f vss vss sg13_lv_nmos w=40u l=6u ng=8 as=7.5p ad=6.8p ps=51u pd=44u    $ 6 um long, so the tail's supply ripple moves little current
+XMT tail ntref_f vss vss sg13_lv_nmos w=160u l=24u ng=8 as=30p ad=27p ps=200u pd=176u    $ 24 um long: the tail node follows vdd, and its gds current sets the detector's ripple difference
 XCs tail vdd cap_cmim w=26u l=26u
 * 1 pF holds the tail at RF. It returns to vdd, so that at 1 MHz gates, sources and loads all move with the supply
 
 * loads and RF filter
-XRDp1 vdd ndp vss rppd w=0.5u l=26u b=0
-XRDp2 ndp det_p vss rppd w=0.5u l=26u b=0
-XRDn1 vdd ndn vss rppd w=0.5u l=26u b=0
-XRDn2 ndn det_n vss rppd w=0.5u l=26u b=0
-* 27 kohm rppd each, two halves for the interleaved pair, so I RD tracks Rref across the resistor corners
+XRDp1 vdd ndp vss rppd w=1u l=52u b=0
+XRDp2 ndp det_p vss rppd w=1u l=52u b=0
+XRDn1 vdd ndn vss rppd w=1u l=52u b=0
+XRDn2 ndn det_n vss rppd w=1u l=52u b=0
+* 27 kohm rppd each, two halves for the interleaved pair, so I RD tracks Rref across the resistor corners.
+* 1 um wide for a quarter of the 0.5 um bars' mismatch
 XCfp det_p vdd cap_cmim w=26u l=26u
 XCfn det_n vdd cap_cmim w=26u l=26u
 * 1 pF with RD puts the baseband pole near 6 MHz. They return to vdd like RD, so RD or Cf mismatch turns no ripple differential
@@ -34,7 +37,7 @@ XCfn det_n vdd cap_cmim w=26u l=26u
 * tail reference, (vdd - Vgs) / Rref
 XRref1 vdd nref vss rppd w=0.5u l=54u b=0
 XRref2 nref ntref vss rppd w=0.5u l=54u b=0
-XMTr ntref ntref vss vss sg13_lv_nmos w=20u l=6u ng=4 as=4.1p ad=3.4p ps=27u pd=22u
+XMTr ntref ntref vss vss sg13_lv_nmos w=80u l=24u ng=4 as=16p ad=14p ps=100u pd=88u
 * half the tail, at 15 uA
 XRtf1 ntref ntf1 vss rhigh w=0.5u l=100u b=0
 XRtf2 ntf1 ntf2 vss rhigh w=0.5u l=100u b=0

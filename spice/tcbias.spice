@@ -4,12 +4,13 @@
 * two-material divider from vdd to the replica of M1
 * The units are drawn in one row as Rcas1 Rtop1 Rbot Rtop2 Rcas2, so both materials
 * and every leg share one centroid. Each unit has its own end contacts, listed here too.
-XRcas1 vdd ncas1 vss rppd w=1u l=1u b=0
-XRcas2 ncas1 ncas vss rppd w=1u l=1u b=0
-* cascode tap, 0.65 kohm below vdd
-XRtop1 ncas ntop vss rhigh w=0.5u l=2u b=0
-XRtop2 ntop ndiv vss rhigh w=0.5u l=2u b=0
-* 13.6 kohm of rhigh at -2300 ppm/K, so the divider current rises about 37% from -40 to 125 C
+XRcas1 vdd ncas1 vss rhigh w=1u l=1.4u b=0
+XRcas2 ncas1 ncas vss rhigh w=1u l=1.4u b=0
+* cascode tap 4.5 kohm below vdd, about 130 mV at tt, so M2 keeps its saturation margin
+* with the -45 dBm swing at ff_hot. M1 has the headroom to give.
+XRtop1 ncas ntop vss rhigh w=0.5u l=1.42u b=0
+XRtop2 ntop ndiv vss rhigh w=0.5u l=1.42u b=0
+* 14.3 kohm of rhigh in all at -2300 ppm/K, so the divider current rises about 37% from -40 to 125 C
 XRbot ndiv nmr vss rppd w=1u l=1u b=0
 * 0.33 kohm, a boost of about 9 mV above the replica at 29 uA
 XMR nmr nmr nrs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.54p ad=0.54p ps=4.54u pd=4.54u

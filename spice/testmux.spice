@@ -12,10 +12,12 @@ XMP4 sel_bb_l sel_bb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=
 XMN4 sel_bb_l sel_bb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * vbias_f gate, minimum width to keep leakage and injected charge small
-* nmos: two minimum devices in series, because minimum length leaks least here
-* (halo) and the stack cuts the off current with the pad at vss by about 2.5
+* nmos: minimum devices in series, because minimum length leaks least here (halo).
+* Two leaked 587 pA at ff_hot with the pad at vss, over the 570 pA that moves the LNA
+* bias by 0.1% through vbias_f's filter, so a third one takes it to about 365 pA.
 XMN5 vbias_f sel_bias bias_mid vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMN6 bias_mid sel_bias test_pad vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN8 bias_mid sel_bias bias_mid2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN6 bias_mid2 sel_bias test_pad vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * pmos: 1 um long cuts the off current with the pad at vdd by about 9
 XMP5 vbias_f sel_bias_l test_pad vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -24,11 +26,4 @@ XMP5 vbias_f sel_bias_l test_pad vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.05
 XMN7 bb_p sel_bb test_pad vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP7 bb_p sel_bb_l test_pad vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* wire estimates
-Cw_sel_bias sel_bias vss 2f
-Cw_sel_bias_l sel_bias_l vss 2f
-Cw_sel_bb sel_bb vss 2f
-Cw_sel_bb_l sel_bb_l vss 2f
-Cw_bias_mid bias_mid vss 0.5f
-Cw_test_pad test_pad vss 10f
 .ends testmux
