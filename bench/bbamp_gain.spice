@@ -14,6 +14,15 @@ set num_threads=1
 ac lin 1 1meg 1meg
 let gain_db = db((v(bb_p) - v(bb_n)) / (v(det_p) - v(det_n)))
 print gain_db
+
+* upper -3 dB frequency, which the noise-bandwidth capacitors set
+ac dec 40 10k 100meg
+let response_db = db((v(bb_p) - v(bb_n)) / (v(det_p) - v(det_n)))
+let band_db = vecmax(response_db)
+let edge_db = band_db - 3
+meas ac upper_hz when response_db=edge_db fall=last
+let bandwidth_mhz = upper_hz / 1e6
+print band_db bandwidth_mhz
 .endc
 
 .end

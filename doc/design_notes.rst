@@ -223,3 +223,17 @@ Drawn baseband: supply ripple turned into a difference by the wiring
 The first extracted drawing rejected the supply at 1 MHz by 49.5, 52.1 and 48.6 dB at tt, ss_cold and ff_hot, against 72 dB for the schematic (``psrr_db`` of the block bench, run on the extracted bbamp through a scratch configuration with the layout key). The bb1 nodes carry nearly the whole supply ripple through RL1. Both stage-1 drain straps started at their lowest drain strip, above the gate of M1p1, so each crossed two M1n gates and only one M1p gate, and in_n took 0.16 fF more from bb1 than in_p. With about 50 kohm at the pair's gates and 33 dB after them, that alone was worth about -52 dB at the latch. Fix: both straps of each pair start below the lowest pair finger, in both stages, which gave 60.9, 65.5 and 58.5 dB.
 
 The p and n bars of Rin were interleaved with both chains running from the bottom, so each chain's bars lay beside the other chain's earlier bars and the ends of the array differed. With vb_in at about -5 dB of the ripple at 1 MHz (123 kohm into 2 pF), a femtofarad of difference along a chain matters. The n chain now enters at the top bar, which makes Rin point-symmetric about its centre with the same jumpers, and vb_in leaves from the last bar of each chain along that bar to the axis. This path passed nearer the in_p line above Rin than the in_n side, and nearer the Cin_n plate below it than the Cin_p side, so vss shields on Metal3 run above and below the array. The rejection is now 67.5, 67.7 and 67.4 dB, and the gain at 1 MHz from det to bb is within 0.04 dB of the schematic's at all three corners.
+
+3-sigma part after the supply-rejection mend
+--------------------------------------------
+
+With every block drawn and extracted, the model bench counts 104 and 180 errors of 16,000 at -46 dBm for a part with a 25 mV latch offset at ff, 1.08 V, 125 C, against 1 and 6 before the supply-rejection mend, and ``make sweep`` puts that part's bit-error rate of 1e-3 at -45.0 and -45.4 dBm there. The gain to the detector gate fell from 23.8 to 22.0 dB at that crossing, about 1.3 dB from the larger detector pair's gate capacitance against the 300 fF couplings and the rest from the lower cascode tap, and the detector step falls with the square of it. The other three conditions keep 0 errors (``model`` in ``make sweep``, every block extracted).
+
+Three things were run at that crossing with the same netlists but rfcore from its schematic: the circuit as drawn, 0.45 pF couplings, and 58 um detector loads. All three counted 0 errors, and the model bench read a detector conversion of 16.2 V/V2 against 7.9 V/V2 on the drawn core, while the gate gain was about the same (21.7 against 22.0 dB). The drawn core therefore loses about half of the schematic's conversion, and that, not the gate swing alone, is where the next mend lies. This was found after the drawing and has not been traced to a net. The 0.45 pF couplings also took the worst mismatch sample at ff_hot from 24.7 to 22.2 dB and at tt from 28.2 to 26.5 dB (schematic core), so they would spend most of the supply-rejection margin. The row stays pending with these figures.
+
+The same runs show the model's agreement at ss_cold at 2.1 dB, over the 1.5 dB limit, on the first 0 of the preamble (-1.14 mV on the model, -0.90 mV on the transistors). The larger stage-1 pair left that bit nearer zero than before (-2.0 mV), where a 0.25 mV error is a large ratio. The other bits agree within 0.3 dB.
+
+Model bench: recovered singular matrix
+--------------------------------------
+
+With bbamp extracted, the model bench's gain run at one of its seven temperatures printed "singular matrix" at a node between two Rin bars, and ngspice then finished that operating point by gmin stepping. The bench took every such line as a failure, so the run gave no figures. Fix: a singular matrix followed within a few lines by a completed gmin or source stepping is ngspice's own recovery and no longer counts, while one without it, and every other error line, still fails the run (``tests/test_model_bench.py``).

@@ -82,6 +82,21 @@ vcarrier carrier 0 sin(0 1 868meg)
 brf src 0 v = v(env)*v(carrier)"""
 
 
+def log_errors(text):
+    """Error lines of an ngspice log. A singular matrix that gmin or source stepping then
+    resolved within the next few lines is ngspice's own recovery, not an error."""
+    lines = text.splitlines()
+    bad = []
+    for index, line in enumerate(lines):
+        if re.match(r"\s*.*singular matrix", line, re.I):
+            if not any(re.search(r"stepping completed", later, re.I)
+                       for later in lines[index + 1:index + 5]):
+                bad.append(line)
+        elif re.match(r"\s*(Error|.*fatal|.*timestep too small|.*transient op)", line, re.I):
+            bad.append(line)
+    return bad
+
+
 def ngspice(run, name, deck):
     """Run one deck. An operating point that ngspice quietly replaced by a transient one counts
     as a failure, as does any error line."""
@@ -92,9 +107,7 @@ def ngspice(run, name, deck):
         status = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
                                 cwd=run["dir"]).returncode
     text = log.read_text()
-    bad = [line for line in text.splitlines()
-           if re.match(r"\s*(Error|.*fatal|.*timestep too small|.*singular matrix|.*transient op)",
-                       line, re.I)]
+    bad = log_errors(text)
     if status != 0 or bad:
         raise BenchError(f"{name}: ngspice failed ({status}): " + "; ".join(bad[:3]))
     return text

@@ -63,3 +63,19 @@ class Readers(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class LogErrorsTest(unittest.TestCase):
+    def test_recovered_singular_matrix_passes(self):
+        text = ("Warning: singular matrix:  check node xbb.n1\n\n"
+                "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+        self.assertEqual(model_bench.log_errors(text), [])
+
+    def test_unresolved_singular_matrix_fails(self):
+        text = "Warning: singular matrix:  check node xbb.n1\nop simulation(s) aborted\n"
+        self.assertEqual(len(model_bench.log_errors(text)), 1)
+
+    def test_error_and_transient_op_fail(self):
+        text = "Error: no such vector\nNote: transient op started\n"
+        self.assertEqual(len(model_bench.log_errors(text)), 2)
+
