@@ -185,13 +185,13 @@ The plan was reviewed before design by reviewers who saw only the specification 
    * - DR-35
      - At ff_hot the cascode M2 has 0.285 V of drain-source voltage against a saturation voltage of 0.276 V, so the -45 dBm swing at lna_out takes it into triode on every negative peak.
      - medium
-     - Open. Tap vcas_f lower by moving resistance into Rcas, which redraws the divider row of rfcore.
-     - Not yet run (``cascode_headroom`` in ``signoff/pending``).
+     - The cascode tap moved 4.5 kohm below vdd (Rcas 4.5 kohm of rhigh, Rtop 9.8 kohm, so the divider's total and material hold). The gain bench copies M1 and M2 at the core's terminal voltages for their saturation voltages.
+     - Rows ``cascode_headroom`` (three corners) and ``cascode_headroom_hot_low``, M2 at least 60 mV above saturation after the -45 dBm peak swing: 73.6 mV at ff_hot and 98.4 mV at ff, 1.08 V, 125 C (``gain``, extracted). ``gain_temp`` at the nine combinations: at most 0.67 dB (schematic) and in the CI run under the README's Results.
    * - DR-36
      - The stated bias-mode tester load (1 Gohm and 100 pF from 0 V) pulls vbias_f down by charge sharing, so M1 is back within 1% only 0.66, 1.17 and 0.34 ms after the command, while the datasheet says that the receiver keeps running in every mode.
      - medium
-     - Open. The README's test pad table states the recovery times. The datasheet's sentence and a row on M1 during the mode are not yet written.
-     - Not yet run (``bias_mode_dead_time`` in ``signoff/pending``).
+     - The datasheet and the README's test-pad table state the dead time and the reading time, and the datasheet's sentence now says the receiver decides no valid bit in bias mode until M1 is back.
+     - Rows ``pad_bias_dead_time`` (M1 back within 1% at most 1.5 ms after the command) and ``pad_bias_m1_current`` (M1 within 1% when the pad is read, 2 ms after the command), from the test-pad bench at the three corners.
    * - DR-37
      - The model's latch threshold is the bias difference at its pins, so its bit-error rates described a part with no offset. With the 3-sigma offset the model counted 0.9e-2 to 1.4e-2 at -45 dBm at ff, 1.08 V, 125 C.
      - high
@@ -200,18 +200,18 @@ The plan was reviewed before design by reviewers who saw only the specification 
    * - DR-38
      - The ripple-path row is filed as a fault of the tool, although a deck that places the receiver from its blocks can probe the extracted core.
      - medium
-     - Open.
-     - Not yet run (the row ``moswur:spec:gate_ripple_difference`` in ``signoff/pending``).
+     - ``bench/ripple_paths.spice`` places the receiver's blocks itself, as the test-pad deck does, so its probes reach the extracted core. The schematic stand-in target is gone.
+     - Row ``gate_ripple_difference`` in CI on the extracted core, off the pending list.
    * - DR-39
      - CI took 31 to 32 minutes on 8 cores and 157 to 161 minutes of CPU, so it would not fit a machine with two cores.
      - medium
-     - The latch offset bench became a bisection on a DC drive, 2.9 s of CPU a sample instead of 70 s (design notes, latch offset bench run time).
-     - The README's CI time from a clean-clone ``.ci/run``.
+     - The latch offset bench became a bisection on a DC drive, 2.9 s of CPU a sample instead of 70 s. The burst deck caps its step at 10 ns instead of the 1 ns print step, so the read-out without a carrier takes longer steps (135k of 160k points were the burst, the same figures within 0.02 mV, schematic).
+     - The README's CI time from a clean-clone ``.ci/run``: 29 min 0 s and 157.1 min of CPU with every block drawn, so the CPU budget is missed by 7.1 min and this item stays open.
    * - DR-40
      - The worst of 30 supply-rejection samples is 1.6 dB above the limit at tt and 15.5 dB at ss_cold, which the specification does not ask for.
      - medium
-     - Open. The baseband gain raised for DR-46 took the worst sample at tt to 20.6 dB, and at ss_cold and ff_hot the worst are 15.2 and 19.9 dB (``signoff sim signoff/moswur.toml supply_rejection --corner ss_cold,ff_hot --samples 30``, extracted rfcore). Its dominant path is the detector's own ripple difference (-45.5 dB of vdd at det in the worst ss_cold sample), which is in the drawn core.
-     - Not yet run (``rejection_mismatch_margin`` in ``signoff/pending``).
+     - ``bench/blocks/mismatch_paths.spice`` put one sigma into one device of each kind: the detector pair and stage 1's pair dominated, the detector loads next (design notes). The detector pair went to 8/0.6 um a finger, its tail and mirror to 24 um long, its loads to 1 by 52 um, and stage 1's pair to 48/2 um.
+     - Rows ``supply_rejection_mismatch_margin`` (at least 26 dB at tt), ``supply_rejection_mismatch_cold`` and ``supply_rejection_mismatch_hot`` (at least 20 dB), worst of 30 samples: 28.4, 26.2 and 23.7 dB with every block extracted (``signoff sim signoff/moswur.toml supply_rejection --corner tt,ss_cold,ff_hot --samples 30``). The larger detector pair cost the 3-sigma part at ff, 1.08 V, 125 C its margin (DR-46).
    * - DR-41 to DR-45
      - Duty-cycled listening and the 2.4 GHz channel: static paths left on while off, the controller's power outside every current row, a channel change restarting the core and stepping the couplings, the 2.44 GHz CPU time, and a count through the settle time.
      - high to medium
@@ -221,7 +221,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - The baseband passed its noise up to 5.6 MHz at ff, 1.08 V, 125 C, while a 1 Mb/s decision needs about 1 MHz, so a 3-sigma part counted 302 and 415 errors of 16,000 at -46 dBm there (model).
      - high
      - Two 0.94 pF cmim across stage 1's loads set a dominant pole of 1.2 MHz at tt, 0.9 MHz at ss_cold and 1.6 MHz at that crossing. A lower stage-1 input bias, a 3 pF input coupling, wider pairs and larger loads raise the gain where the latch offset is referred. The model's band-pass fit is exact for close corners (design notes).
-     - The rows of DR-37 and ``model_agreement`` at the three corners. In the clean-clone ``.ci/run`` that the README names, ``part_errors`` reads 0 at the three corners and ``part_errors_hot_low`` 6 of 16,000 (1 and 6 for the two signs), and ``model_agreement`` 0.229, 0.628 and 0.109 dB (model bench on the extracted rfcore and latch, bbamp schematic). ``make sweep`` puts a 3-sigma part at 1e-3 at -51.8, -51.2, -48.8 and -46.5 dBm at tt, ss_cold, ff_hot and ff 1.08 V 125 C (``runs/``).
+     - The rows of DR-37 and ``model_agreement`` at the three corners. Before the supply-rejection mend (DR-40), the clean-clone ``.ci/run`` read 0 at the three corners and 6 of 16,000 at the crossing. After it, with every block extracted, the crossing counts 180 of 16,000 and ``make sweep`` puts the 3-sigma part at 1e-3 at -50.7, -50.0, -47.6 and -45.0 dBm at tt, ss_cold, ff_hot and ff 1.08 V 125 C, and ``model_agreement`` reads 2.1 dB at ss_cold on a bit near zero. Both rows are in ``signoff/pending`` with their figures and attempts (design notes, 3-sigma part after the supply-rejection mend).
 
 The findings DR-11 to DR-13 come from a second review, of the change to M1's bias, by a reviewer who saw only the specification and the revised plan. Its proposal for DR-11 (source degeneration) was adopted, and the moderate-inversion bias without degeneration was dropped.
 

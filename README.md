@@ -1,6 +1,6 @@
 # MOSWUR
 
-MOSWUR is an 868 MHz on-off-keyed wake-up receiver macro for an SG13G2 microcontroller. It recovers a 1 Mb/s wake pattern at -45 dBm from a 50 ohm antenna port while the core sleeps, on a 1.08 to 1.32 V supply shared with the core. Every device is sg13_lv, and the circuit is hand-written SPICE on the IHP SG13G2 PDK. The RF core (LNA, its bias and the detector) and the latch are drawn in Magic from the kit's generators, and the receiver's sign-off rows run on their extracted netlists.
+MOSWUR is an 868 MHz on-off-keyed wake-up receiver macro for an SG13G2 microcontroller. It recovers a 1 Mb/s wake pattern at -45 dBm from a 50 ohm antenna port while the core sleeps, on a 1.08 to 1.32 V supply shared with the core. Every device is sg13_lv, and the circuit is hand-written SPICE on the IHP SG13G2 PDK. The RF core (LNA, its bias and the detector), the baseband amplifier, the latch and the test mux are drawn in Magic from the kit's generators, and the receiver's sign-off rows run on their extracted netlists. The kit's logic cells at the latch and the test-pad selects (sg13g2_buf_1, sg13g2_inv_1) are simulated from their schematics.
 
 The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate bias comes from a divider of rhigh and rppd that runs from vdd to a diode-connected replica of M1, so the gate tracks M1's threshold and rises with temperature by what holds gm, and the gain stays flat from -40 to 125 C. A pseudo-differential square-law detector with a matched replica branch turns the carrier into a differential envelope, and supply ripple reaches both branches alike. A two-stage AC-coupled baseband amplifier, whose bias reference is rhigh against rppd loads so that its gain rises with temperature, drives a StrongARM latch clocked at 4 MHz, and the bit is the latch sample nearest mid-bit. A capacitor across the first stage's loads sets the baseband's dominant pole near 1 MHz, because the latch samples the instantaneous difference and every hertz beyond what a 1 Mb/s bit needs only adds noise. A small SystemVerilog test controller on a three-wire tester port selects what the test pad shows and counts latch ones.
 
@@ -16,61 +16,90 @@ The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate 
  │ detector lna_out ─ Cc ─ MS gate      vdd ─ Cc ─ MR gate (replica)        │
  │          shared tail (vdd - Vgs)/Rref, bypassed at RF, RD loads to vdd   │
  └──────────────────────────────────────────────── det_p, det_n ───────────┘
- det_p/n ─ 30 kHz ─ stage 1 (pole near 1 MHz) ─ bb1_p/n ─ stage 2 ─ bb_p/n ─ 30 kHz ─ lat_p/n
+ det_p/n ─ bbamp (drawn): 30 kHz ─ stage 1 (pole near 1 MHz) ─ bb1_p/n ─ stage 2 ─ bb_p/n ─ 30 kHz ─ lat_p/n
  lat_p/n ─ latch (drawn: clock buffer, StrongARM, NAND SR latch) ─ data
- vbias_f, bb_p ─ testmux (two transmission gates) ─ test_pad
+ vbias_f, bb_p ─ testmux (drawn, two transmission gates) ─ test_pad
  data, tst_clk, tst_din ─ test controller (RTL) ─ sel_bias, sel_bb, tst_dout
 ```
 
 ## Results
 
-Every figure of the sign-off benches below comes from `signoff run signoff/moswur.toml` inside the `.ci/run` of 2026-12-24 on a clean clone with the baseband's noise-bandwidth change, with rfcore and the latch extracted (capacitance only) and bbamp, testmux and the kit cells simulated from their schematics with junction areas. signoff's table labels these rows "met on the schematic" because bbamp and testmux are not drawn. The model, logic, flow and test-pad rows of that run are in their own sections below.
+Every figure of the sign-off benches below comes from `signoff run signoff/moswur.toml` inside the `.ci/run` named at the end of this section, with all four blocks extracted (capacitance only) and the kit's logic cells simulated from their schematics with junction areas. signoff's table labels the transient rows "met on the schematic" because those kit cells have no layout. The model, logic, flow and test-pad rows of that run are in their own sections below.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | burst bit errors at -45 dBm | 0 | 0 | 0 | 0 |
 | burst bit errors at -42 dBm, 100 mV 20 MHz ripple, both worst phases | 0 | 0 | 0 | |
 | burst bit errors at -51 dBm (stretch) | 0 | 0 | | |
-| decision margin at -45 dBm | at least 36 mV | 163.2 mV | 69.4 mV | 147.4 mV |
-| decision margin at ff, 1.08 V, 125 C | at least 36 mV | | | 74.5 mV |
-| supply current at -45 dBm | 500 uA | 281.9 uA | | |
+| decision margin at -45 dBm | at least 36 mV | 125.1 mV | 51.7 mV | 118.2 mV |
+| decision margin at ff, 1.08 V, 125 C | at least 36 mV | | | 56.3 mV |
+| supply current at -45 dBm | 500 uA | 281.0 uA | | |
 | ones counted over 0xA5 | 12 to 20 | 16 | | |
 | ones read by a tester polling at 71 kHz, 500 kHz, 909 kHz | 16 | 16, 16, 16 | | |
-| gain, port to detector gate | 18 dB | 24.7 dB | 22.9 dB | 25.6 dB |
-| gain variation, -40 to 125 C, worst supply | 1.5 dB (stretch 0.8) | | | 0.68 dB at 1.32 V (0.21 dB at best) |
-| supply rejection at 1 MHz | 20 dB | 30.9 dB | 33.2 dB | 27.1 dB |
-| supply rejection, worst of 30 mismatch samples | 20 dB | 20.6 dB | | |
+| gain, port to detector gate | 18 dB | 23.1 dB | 21.2 dB | 23.9 dB |
+| gain variation, -40 to 125 C, worst supply | 1.5 dB (stretch 0.8) | | | 0.71 dB at 1.32 V (0.25 dB at best) |
+| supply rejection at 1 MHz | 20 dB | 33.9 dB | 37.0 dB | 26.6 dB |
+| supply rejection, worst of 30 mismatch samples | 20 dB (own rows: 26 dB at tt, 20 dB at ss_cold and ff_hot) | 27.9 dB | 26.4 dB | 23.6 dB |
+| detector gate ripple difference at 1 MHz (own row) | -60 dB | -81.1 dB | -82.9 dB | -72.3 dB |
+| M2 above saturation after the -45 dBm peak (own row) | at least 60 mV | 276.7 mV | 407.3 mV | 73.6 mV (98.4 mV at 1.08 V) |
 | latch offset, 3 sigma of 40 samples | 40 mV | 20.4 mV | | |
 | latch offset with no mismatch (own row) | 1 mV | -0.08 mV | -0.08 mV | -0.08 mV |
 | bit errors of 16,000 at -46 dBm, latch at 26 mV, model (own row) | 16 | 0 | 0 | 0 |
-| the same at ff, 1.08 V, 125 C, latch at 25 mV (own row) | 16 | | | 6 |
+| the same at ff, 1.08 V, 125 C, latch at 25 mV (own row, pending) | 16 | | | 180 |
 
-The thinnest margin is the supply rejection in the worst mismatch sample, 0.6 dB above the limit. The baseband gain that the 3-sigma part needed (DR-46) took it from 21.6 dB, because the dominant path is the detector's own ripple difference, which the baseband amplifies like the signal (up to -54.4 dB of vdd at det over the 30 samples, `signoff sim signoff/moswur.toml supply_rejection --corner tt --samples 30` run by hand with the same netlists). The same 30 samples at ss_cold and ff_hot, which the specification does not ask for, reach 15.2 and 19.9 dB (15.5 dB at ss_cold before the change), with the detector's difference at -45.5 dB of vdd in the worst one (`signoff sim signoff/moswur.toml supply_rejection --corner ss_cold,ff_hot --samples 30`, extracted rfcore). This is the first figure to improve, and its mend lies in the drawn core (DR-40). The next is the 3-sigma part at the hot, low-supply crossing, 6 errors against 16. In the last `.ci/run` on a clean clone (2026-12-24, the same figures), the tt -45 dBm burst took 509 s of ngspice analysis, and the whole run took 23 min 14 s of wall time on 8 cores and 142.5 min of CPU time (user and system), of which the receiver's `signoff run` took 19.4 min for its rows and 2.2 min for its five planted faults. That leaves 7.5 CPU minutes of the 150-minute budget, and the CPU time varies by several percent from run to run. The two runs before it, with the same design, took 26 min 43 s and 141.0 min, then 28 min 8 s and 152.8 min, over the budget. That run had `make sim` deciding a second tt burst at 1.08 V, which no row of tt needs, and the latch-bias fault rerunning the model bench at three corners. `make sim` now runs at the corner's own supply, and that fault reruns the one-run crossing row. The run before this change, with the earlier baseband, took 18 min 27 s and 106.9 min. By our estimate from the model bench's run times, about 7 min of CPU of the difference are the new model rows and fault (a model-bench run at ff, 1.08 V, 125 C, the Verilator build and the 3-sigma part's 32,000 bits in each model-bench run). The rest is slower simulation with more runs sharing the cores. The tt burst took 337 s of analysis with the old baseband and 334 s with the new, run side by side in two worktrees of an otherwise quiet machine, against 509 s inside CI.
+The thinnest margins are the cascode's at ff_hot (13.6 mV over its 60 mV) and the worst mismatch sample at tt (1.9 dB over the project's 26 dB, 7.9 dB over the specification's 20 dB). The supply-rejection mend (DR-40, design notes) took the worst of 30 samples from 20.6, 15.2 and 19.9 dB at tt, ss_cold and ff_hot to 27.9, 26.4 and 23.6 dB. Its larger detector pair cost 1.3 dB of gain at the detector gate, and with it the 3-sigma part at ff, 1.08 V, 125 C, which now counts 180 errors of 16,000 at -46 dBm against 6 before and stands in `signoff/pending`. The decision margins fell with the gate's swing too (69.4 to 51.7 mV at ss_cold, 74.5 to 56.3 mV at the crossing) and keep 15.7 and 20.3 mV over their limit.
 
-The decision margin is the smallest latch-input difference on the correct side at the decision edges. Its limit of 36 mV covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (24.7 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, extracted latch, against 25.2 mV on the schematic with the ramp bench before it) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The baseband's dominant pole took the 20 MHz ripple residue at the latch input at tt from about 9 mV to 0.6 mV (the burst's phase search at -42 dBm with 100 mV of ripple, `signoff sim signoff/moswur.toml burst --corner tt --at pin_dbm=-42 --at ripple_vpp=0.1`, extracted rfcore and latch, bbamp schematic, against DR-14's schematic figure before the pole). The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
+In the `.ci/run` on a clean clone that these figures come from (2026-12-24, commit 5f17c6c), the whole run took 29 min 0 s of wall time on 8 cores and 157.1 min of CPU time (155.8 min user, 1.3 min system). The wall time is inside the 30-minute budget by 1 minute, and the CPU time is over the 150-minute budget by 7.1 minutes, so CI would not yet fit the two-core machine within its limit. The run before the blocks were drawn took 23 min 14 s and 142.5 min. The carrier transients take most of it: the seven bursts of the receiver's rows took 3,888 s of ngspice analysis (426 to 742 s each), the three test-pad runs 2,258 s and the `make sim` burst 483 s, against 3,892 s, 1,860 s and about 500 s before. The extracted bbamp and testmux added about 400 s to the test pad, and by our estimate the burst's 10 ns step cap in its read-out saved about what the extracted bbamp added to the bursts (the cap saved 7% of a schematic burst, 234 against 253 s). KLU in place of ngspice's sparse solver gave 252 against 255 s on a schematic burst, so it was not adopted. The next cut is the carrier transients' own length, which has not been tried.
 
-On the drawn core the return loss is -24.3, -23.5 and -26.6 dB at tt, ss_cold and ff_hot with the off-core match retuned to 91 nH and 0.30 pF (`gain` in `signoff run signoff/rfcore.toml`, extracted). The block benches of `bench/blocks.toml` run on the schematic only, and their figures (detector current and step, LNA loading by the detector, baseband gain) are in doc/design_review.rst. The bbamp block bench was rerun at the two range crossings after the baseband's noise-bandwidth change, and its smallest mid-bit margin for a 30 mV detector step is 360 mV with slow cold transistors and fast passives and 149 mV with fast hot transistors and slow passives, against 243 mV at tt (`signoff sim bench/blocks.toml bbamp --corner tt,ss_cold_passives_fast,ff_hot_passives_slow`, schematic). The crossings of the other blocks were run on the schematic before the core was drawn, and have not been rerun since.
+The decision margin is the smallest latch-input difference on the correct side at the decision edges. Its limit of 36 mV covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (24.7 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, extracted latch, against 25.2 mV on the schematic with the ramp bench before it) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The baseband's dominant pole took the 20 MHz ripple residue at the latch input at tt from about 9 mV to 0.6 mV (the burst's phase search at -42 dBm with 100 mV of ripple, `signoff sim signoff/moswur.toml burst --corner tt --at pin_dbm=-42 --at ripple_vpp=0.1`, extracted rfcore and latch, bbamp schematic, against DR-14's schematic figure before the pole, not rerun since bbamp was drawn). The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
+
+On the drawn core the return loss is -24.3, -23.5 and -26.6 dB at tt, ss_cold and ff_hot with the off-core match retuned to 91 nH and 0.30 pF (`gain` in `signoff run signoff/rfcore.toml`, extracted). The block benches of `bench/blocks.toml` run on the schematic only, and their figures (detector current and step, LNA loading by the detector, baseband gain) are in doc/design_review.rst. The bbamp block bench was rerun at the two range crossings after the baseband's noise-bandwidth change, and its smallest mid-bit margin for a 30 mV detector step is 360 mV with slow cold transistors and fast passives and 149 mV with fast hot transistors and slow passives, against 243 mV at tt (`signoff sim bench/blocks.toml bbamp --corner tt,ss_cold_passives_fast,ff_hot_passives_slow`, schematic). The crossings of the other blocks were run on the schematic before the core was drawn, and have not been rerun since. With all four blocks drawn, the receiver was run once at the three crossings of the ranges on a scratch configuration with the crossing corners of `bench/blocks.toml` and every block extracted (`signoff sim` of `burst` at -45 dBm, `gain_temp` and `supply_rejection`). With slow cold transistors and fast passives the decision margin is 172.7 mV, the gain varies by at most 0.70 dB, and the supply rejection is 32.4 dB (22.4 dB in the worst of 30 mismatch samples). With fast hot transistors and slow passives they are 71.6 mV, 0.31 dB and 30.8 dB (25.2 dB). At ff, 1.08 V, 125 C the decision margin is the CI row's 56.3 mV and the supply rejection 30.4 dB (25.8 dB, `signoff sim signoff/moswur.toml supply_rejection --corner ff_hot --at vdd=1.08`). Every burst bit was correct at each.
 
 With no carrier the baseband difference settles to zero and the latch decides a tie. In the noiseless schematic it then gives 1s. On silicon, noise and the latch's offset will set the idle bits. The specification judges only the burst's bits, so no row covers the idle output.
 
-What is not built or not met yet is listed in `signoff/pending`, which CI prints. It holds the detector gate ripple row, which signoff cannot yet probe on the extracted core through moswur.
+What is not built or not met yet is listed in `signoff/pending`, which CI prints. It holds the model's agreement at ss_cold, the 3-sigma part at ff, 1.08 V, 125 C, and the two planned modes.
 
 ## Drawn core
 
-rfcore is drawn by one Magic script (`layout/rfcore.tcl`), with every device from the kit's generators and every wire written out. A short KLayout step adds EXTBlock over the resistor bodies and nSD on rhigh, which Magic leaves out. The cell is 218.8 by 173.2 um (37,896 um2), and the cap_cmim plates take about 58% of it. The bottom row holds the DC block at rf_in, the degeneration bypass and the detector's filter and tail capacitors. The top row holds the bias filter capacitors, away from the RF path, and the devices sit between them.
+rfcore is drawn by one Magic script (`layout/rfcore.tcl`), with every device from the kit's generators and every wire written out. A short KLayout step (`layout/res_layers.py`, shared with bbamp) adds EXTBlock over the resistor bodies and nSD on rhigh, which Magic leaves out. The cell is 268.0 by 198.3 um (53,126 um2), most of it cap_cmim plates. The bottom row holds the DC block at rf_in, the degeneration bypass and the detector's filter and tail capacitors. The top row holds the bias filter capacitors, away from the RF path, and the devices sit between them. The detector's tail and its mirror, 24 um long since the supply-rejection mend, are turned upright as two columns at the right edge.
 
 | Group | Placement |
 |---|---|
 | M1 and MR | one row: dummy, M1 (five 2 um fingers), MR, dummy, in a vss tap ring |
 | Rs and the replica's units | six equal rppd bars, ordered Rs5 Rs4 Rs Rs3 Rs2 Rs1 |
 | divider | Rcas1 Rtop1 Rbot Rtop2 Rcas2 in one row next to MR, so both materials and all three legs share one centroid |
-| detector quad | dummy, MS1 MR1 MR2 MS2, dummy, in its own tap ring, with Ccs and Ccr mirrored about its centre |
-| loads | RDn1 RDp1 RDp2 RDn2, with Cfp and Cfn on either side of the tail capacitor |
+| detector quad | dummy, MS1 MR1 MR2 MS2, dummy, in its own tap ring over the tail capacitor, drawn so that a half turn about its centre swaps the signal and replica halves, with Ccs and Ccr on either side |
+| loads | RDn1 RDp1 RDp2 RDn2 on the quad's axis, with Cfn and Cfp on either side of the tail capacitor |
+| MT and MTr | side by side in the same orientation, with tap strips on both sides and between them |
 | long rhigh and rppd | straight bars of at most 100 um in series, listed the same way in the schematic |
 
-`signoff run signoff/rfcore.toml` finds no DRC error in the kit's deck and an LVS match, and its one row, the gain on the extracted core, holds at the three corners. Its planted fault (`tests/faults/quad_drain_via.patch`, a drain via one strap too high in the quad) is caught by LVS. The receiver's own planted circuit fault (`tests/faults/tail_filter_to_vdd.patch`, the baseband tail filter returned to vdd) takes the worst mismatch sample of the supply rejection from 25.5 to -2.6 dB (`signoff sim signoff/moswur.toml supply_rejection --corner tt --samples 30` in a patched copy, schematic, before the hot-margin mend), and both faults were caught in the CI run above. Two more faults are caught in the same run. The negative latch-input bias resistor returned to vss (`tests/faults/latch_bias_to_vss.patch`) holds lat_n 0.7 V below lat_p, so the model decides every bit a 1. It takes the 3-sigma part's bit errors at ff, 1.08 V, 125 C from 6 to 8,000 of 16,000 and the model's count of 256 clk from 128 to 256 ones, because the model bench measures the standing difference at the latch pins (`signoff sim signoff/moswur.toml model --corner ff_hot --at vdd=1.08 --at part_offset_mv=25` in a patched copy, extracted rfcore and latch). The fault is aimed at the bit-error row, whose rerun is one model-bench run where the count row needs three. A 32-clk command time-out in the controller (`tests/faults/command_timeout_32clk.patch`) gives 42 failures in the logic bench, all with the tester at the slow end of its range.
+`signoff run signoff/rfcore.toml` finds no DRC error in the kit's deck and an LVS match, and its one row, the gain on the extracted core, holds at the three corners. Its planted fault (`tests/faults/quad_drain_via.patch`, a drain via one strap too high in the quad) is caught by LVS.
 
-The datasheet (`doc/datasheet.md`, written by `make datasheet` from the CI run above, the burst of `make sim` and the sweep records) collects these figures with its plots of gain against temperature, the match band, a burst at the latch input, the model's bit-error rate, the drawn core and the drawn latch.
+The receiver's planted faults are each a slip drawn consistently into a block's script and its schematic, so that LVS still matches and the row must find it. The baseband tail filter returned to vdd (`tests/faults/tail_filter_to_vdd.patch`) takes the worst mismatch sample of the supply rejection at tt to 3.0 dB. The negative latch-input bias resistor's last bar returned to vss (`tests/faults/latch_bias_to_vss.patch`) holds lat_n about 0.65 V below lat_p, so the model decides every bit a 1 and the 3-sigma part counts 8,000 errors of 16,000. One noise-bandwidth capacitor with both plates on bb1_n (`tests/faults/bandwidth_cap_shorted.patch`, in signoff/bbamp.toml) takes the baseband's bandwidth at ff_hot from 1.70 to 2.65 MHz. These three were run in patched copies with every block extracted (`signoff sim signoff/moswur.toml supply_rejection --corner tt --samples 30`, `signoff sim signoff/moswur.toml model --corner ff_hot --at vdd=1.08 --at part_offset_mv=25` and `signoff sim signoff/bbamp.toml bbamp_gain`). A 32-clk command time-out in the controller (`tests/faults/command_timeout_32clk.patch`) gives 42 failures in the logic bench, all with the tester at the slow end of its range.
+
+The datasheet (`doc/datasheet.md`, written by `make datasheet` from the CI run under Results, the burst of `make sim` and the sweep records) collects these figures with its plots of gain against temperature, the match band, a burst at the latch input, the model's bit-error rate and the four drawn blocks.
+
+## Drawn baseband
+
+bbamp is drawn by `layout/bbamp.tcl` and gets the same KLayout step as rfcore. The cell is 109.0 by 283.9 um (30,945 um2), mirror-symmetric about its vertical axis with the p side on the left, so a coupling from vdd or a tail reaches both sides alike.
+
+| Group | Placement, from the bottom |
+|---|---|
+| Cin_p, Cin_n | bottom row, mirror images |
+| Rin | twelve bars, p and n alternating, the n chain running down from the top so that a half turn of the array maps one chain onto the other, with vss shields above and below |
+| stage 1 | dummy, M1p, M1n, M1n, M1p, dummy (two 24/2 um fingers a side), with Cbw_a and Cbw_b on either side |
+| tails | one row, t1 t2 t1 t2 Mref t2 t1 t2 t1, Mref in the middle |
+| stage 2 | the same ABBA with dummies, two 64/1 um fingers a side |
+| RL2, RL1 | four bars each, p1 n1 n2 p2 |
+| Clat_p, Clat_n | mirror images |
+| Rlat | eighteen bars, p and n alternating |
+| bias | Rcm, Rnb in ten bars, Rref, then Cvb, Ccm and Cnb |
+
+`signoff run signoff/bbamp.toml` finds no DRC error and an LVS match. Its rows are the baseband's gain at 1 MHz from det to bb (at least 28.5 dB, 1 dB under the schematic's lowest corner) and its upper -3 dB frequency (0.7 to 2.0 MHz), both on the extracted block at the three corners. The first drawing held the block's own supply rejection to 49 to 52 dB against 72 dB on the schematic (design notes), and the mended one reads 67.5 dB.
+
+## Drawn test mux
+
+testmux is drawn by `layout/testmux.tcl`, 8.5 by 14.5 um (122 um2). The pad strap is the right edge, the bias gate above and the baseband gate below, both against it, with the select inverters to their left. The switch gates are contacted on the far side of their rows, so vbias_f's short riser carries no select line beside it. The bias gate's nmos side is three minimum devices in series, because the two of the first sizing leaked 587 pA at ff_hot with the pad at vss and longer devices leak more (halo). `signoff run signoff/testmux.toml` finds no DRC error and an LVS match, and its row, the bias gate's off leakage at ff_hot with the pad at either rail, reads 364.8 pA (pad at vss, -226.7 pA at vdd) against 570 pA, the current that would move the LNA bias by 0.1% through its 970 kohm filter (extracted).
 
 ## Drawn latch
 
@@ -117,13 +146,13 @@ Counting starts 5 clk after the clk edge that first samples the last opcode bit 
 
 ## Test pad
 
-The test pad shows vbias_f through its 0.8 Mohm filter or bb_p behind its 30 kohm loads and a transmission gate, so each mode states the tester load under which the reading is true within 1%. Figures are from the `testpad` rows of the CI run named under Results, with rfcore and the latch extracted, a receiver behind the mux and its twin in normal mode as the reference.
+The test pad shows vbias_f through its 0.8 Mohm filter or bb_p behind its 30 kohm loads and a transmission gate, so each mode states the tester load under which the reading is true within 1%. Figures are from the `testpad` rows of the CI run named under Results, with every block extracted, a receiver behind the mux and its twin in normal mode as the reference. The bias mode stops the receiver for a time: the tester's load takes most of vbias_f's charge when the mode starts, so M1 is off until the divider has charged both.
 
 | Mode (opcode) | Stated tester load | Reading at the pad (tt, ss_cold, ff_hot) |
 |---|---|---|
 | normal (000) | any; the pad is open | vbias_f and bb_p move by at most 0.03% and 0.11% with the pad held at either rail |
-| filtered bias (001) | source-measure unit forcing 0 A, or a meter on its 10 Gohm range, on 1 m of coax (1 Gohm and 100 pF, from 0 V), read at least 2 ms after the command | -0.11, -0.16, -0.04%; M1 within 1% of its current 0.66, 1.17, 0.34 ms after the command, and back within 0.07% 100 us after the mode ends |
-| positive baseband (010) | high-impedance active probe or load-board buffer, at least 10 Mohm and at most 1 pF | level -0.29, -0.34, -0.24%; bit step +0.19, -0.54, +0.43%; burst decided without error |
+| filtered bias (001) | source-measure unit forcing 0 A, or a meter on its 10 Gohm range, on 1 m of coax (1 Gohm and 100 pF, from 0 V), read at least 2 ms after the command | -0.11, -0.16, -0.04%. The receiver decides no valid bit until M1 is back within 1% of its current, 0.67, 1.18 and 0.34 ms after the command (row: at most 1.5 ms); M1 is within 0.54% when the pad is read, and back within 0.05% 100 us after the mode ends |
+| positive baseband (010) | high-impedance active probe or load-board buffer, at least 10 Mohm and at most 1 pF | level -0.28, -0.33, -0.22%; bit step +0.21, -0.58, +0.31%; burst decided without error |
 
 A common 1 Mohm active probe read the baseband about 2.4% low with the earlier 26 kohm loads, because it divides bb_p's own load, and 1% needed about 3 Mohm at the tip. With 30 kohm it reads lower still, by the same division, and that probe was not rerun.
 
@@ -141,16 +170,16 @@ The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simul
 
 (The model bench in the `.ci/run` named under Results, extracted rfcore and latch, bbamp schematic.) The model's noise is a seeded estimate from `.noise` at bb1, weighted by the latch coupling's high-pass, and the latch adds its own kT/C on 10 fF a side (DR-28). Neither is a periodic noise analysis, which ngspice does not have. The bb1 noise is 1.53, 1.34 and 1.49 mV rms at tt, ss_cold and ff_hot and 1.17 mV at ff, 1.08 V, 125 C (same runs), against 2.5, 2.2, 2.5 and 1.95 mV before the baseband's dominant pole, and most of it comes from the detector output, where its density is flat from about 300 kHz up and rises as flicker noise below. The model stands for it with a first-order process whose rms is the weighted total and whose corner follows from the density at 1 MHz. That corner reads about 2 MHz, above the 1.2 MHz pole, because the pole has already lowered the density at 1 MHz. The decisions that the sweep counts are 1 us apart, so what sets their errors is the rms at each decision, which the fit keeps, and not the correlation from one to the next.
 
-`make sweep` runs the model from -60 to -40 dBm in 1 dB steps with 0xA55A after a 12-bit preamble, 1,000 bursts a step, each from rest, with fixed seeds. It does so at tt, ss_cold, ff_hot and hot_low (ff_hot at 1.08 V), three times each: with no latch offset, and with the latch at the two 3-sigma bounds of 40 mismatch samples of the extracted latch at that condition (`make latch-offsets`). It writes the bit-error rate and the sensitivity at a rate of 1e-3 to `runs/sweep_CONDITION.md`, `runs/sweep_CONDITION_offset_low.md` and `runs/sweep_CONDITION_offset_high.md`. With the model-bench and latch-offset runs that it needs, it took 15 minutes on 8 cores (66 minutes of CPU), so CI does not run it.
+`make sweep` runs the model from -60 to -40 dBm in 1 dB steps with 0xA55A after a 12-bit preamble, 1,000 bursts a step, each from rest, with fixed seeds. It does so at tt, ss_cold, ff_hot and hot_low (ff_hot at 1.08 V), three times each: with no latch offset, and with the latch at the two 3-sigma bounds of 40 mismatch samples of the extracted latch at that condition (`make latch-offsets`). It writes the bit-error rate and the sensitivity at a rate of 1e-3 to `runs/sweep_CONDITION.md`, `runs/sweep_CONDITION_offset_low.md` and `runs/sweep_CONDITION_offset_high.md`. With the model-bench and latch-offset runs that it needs, it takes about 17 minutes on 8 cores, so CI does not run it.
 
 | Condition | No latch offset | Low 3-sigma bound | High 3-sigma bound |
 |---|---|---|---|
-| tt | -53.8 dBm | -51.8 dBm (-19.0 mV) | -52.2 dBm (+20.4 mV) |
-| ss_cold | -53.1 dBm | -51.2 dBm (-14.8 mV) | -51.9 dBm (+16.1 mV) |
-| ff_hot | -51.3 dBm | -48.8 dBm (-24.2 mV) | -48.9 dBm (+25.6 mV) |
-| hot_low | -50.1 dBm | -46.5 dBm (-23.3 mV) | -46.8 dBm (+24.7 mV) |
+| tt | -52.6 dBm | -50.7 dBm (-19.0 mV) | -51.0 dBm (+20.4 mV) |
+| ss_cold | -52.0 dBm | -50.0 dBm (-14.8 mV) | -51.0 dBm (+16.1 mV) |
+| ff_hot | -50.4 dBm | -47.6 dBm (-24.2 mV) | -47.8 dBm (+25.6 mV) |
+| hot_low | -48.9 dBm | -45.0 dBm (-23.3 mV) | -45.4 dBm (+24.7 mV) |
 
-(Sensitivity at a bit-error rate of 1e-3, model, `runs/`.) A part at the 3-sigma offset reaches 1e-3 at -46.5 dBm at the hot, low-supply end of the ranges, so -45 dBm has 1.5 dB to spare there. It counted 1 and 4 errors of 16,000 at -46 dBm and none at -45 dBm. With the model bench's parameter file from before the baseband's dominant pole and the gain changes of DR-46, a part at 23.7 mV counted 126 and 171 errors at -45 dBm there (model, run by hand on that parameter file, which the model bench had made with the extracted rfcore and latch).
+(Sensitivity at a bit-error rate of 1e-3, model, `runs/`, with every block extracted, 17 minutes on 8 cores and 63 minutes of CPU.) A part at the 3-sigma offset reaches 1e-3 only at -45.0 dBm at the hot, low-supply end of the ranges, so the specification's input level holds there with no decibel to spare, and the project's row at -46 dBm is missed (`signoff/pending`). Before the supply-rejection mend the same part reached -46.5 dBm there. The larger detector pair that the mend needed cost the detector gate 1.3 dB of swing, and the detector step falls with its square (design notes). With rfcore from its schematic and the other blocks extracted the part counts no error at -46 dBm there, because the drawn core reads about half the schematic's detector conversion at that crossing, which is the next thing to trace.
 
 `make tester MODE=count PIN=-45` sends the count command on the model's tester port and expects 104 to 152 ones of 256. MODE can also be count32, normal, bias or baseband.
 
@@ -171,7 +200,7 @@ The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simul
 | Path | Contents |
 |---|---|
 | spice/ | one block a file: lna, tcbias, detector, rfcore, bbamp, latch, testmux, moswur |
-| layout/ | Magic scripts that draw rfcore and the latch, and the KLayout step that adds the resistor layers Magic leaves out of rfcore |
+| layout/ | Magic scripts that draw rfcore, bbamp, the latch and testmux, the drawing procs they share (`draw.tcl`), and the KLayout step that adds the resistor layers Magic leaves out |
 | rtl/ | test controller, its d_cosim wrapper, Icarus testbench, tst_dout reader for decks |
 | bench/ | sign-off benches, the off-core match, the controller's d_cosim instance |
 | bench/blocks/ | block benches for design work (`bench/blocks.toml`) |
@@ -189,7 +218,7 @@ The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simul
 
 ## Running
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout with its Python module, netgen, Python 3, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD with its flow scripts under `$FLOW_HOME` and Yosys, and `signoff`, the sign-off command. `make datasheet` also needs matplotlib (`python3 -m pip install matplotlib`). Only a `signoff run` that ends in SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, because the one sign-off row left in `signoff/pending` is one that signoff cannot probe on the extracted core, and its own stand-in check runs in `make test`. The list's other entries are the project's own open review items and the planned modes.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout with its Python module, netgen, Python 3, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD with its flow scripts under `$FLOW_HOME` and Yosys, and `signoff`, the sign-off command. `make datasheet` also needs matplotlib, which `.ci/run` installs from `requirements.txt` when it is missing. Only a `signoff run` that ends in SIGNOFF PASS is signed off. signoff/rfcore.toml, bbamp.toml, latch.toml and testmux.toml end in SIGNOFF PASS. signoff/moswur.toml ends in SIGNOFF OPEN on two rows in `signoff/pending`: the model's agreement at ss_cold (2.1 dB against 1.5 dB, on a bit near zero) and the 3-sigma part's errors at ff, 1.08 V, 125 C (180 of 16,000 against 16). The list's other entries are the planned modes.
 
 On a fresh machine, this draws the core and decides the -45 dBm burst at tt and 1.2 V, and prints each decided bit against the sent one with its margin (`CORNER=ss_cold` or `CORNER=ff_hot` runs another corner at its own supply):
 
@@ -199,4 +228,4 @@ and this installs what CI needs and passes the tests, which end in `signoff run`
 
     .ci/run
 
-`make layout pex` draws rfcore and the latch into build/layout/ and writes their capacitance-only extractions to build/extracted/. `make test` is the test command that `.ci/run` calls. `make corners` runs the main benches at the three corners, and `make mc` the fixed-seed mismatch runs of the short benches. `make datasheet` writes doc/datasheet.md and doc/datasheet_*.png. It takes the whole `signoff run signoff/moswur.toml` in build/signoff/moswur (after `make test`), the burst of `make sim PIN=-45` and the records in runs/, and runs whichever is missing, which from a clean clone takes about an hour on two cores (`DATASHEET_JOBS=8` halves it).
+`make layout pex` draws the four blocks into build/layout/ and writes their capacitance-only extractions to build/extracted/. `make test` is the test command that `.ci/run` calls. `make corners` runs the main benches at the three corners, and `make mc` the fixed-seed mismatch runs of the short benches. `make datasheet` writes doc/datasheet.md and doc/datasheet_*.png. It takes the whole `signoff run signoff/moswur.toml` in build/signoff/moswur (after `make test`), the burst of `make sim PIN=-45` and the records in runs/, and runs whichever is missing, which from a clean clone takes about an hour on two cores (`DATASHEET_JOBS=8` halves it).
