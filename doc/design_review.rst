@@ -211,7 +211,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - The worst of 30 supply-rejection samples is 1.6 dB above the limit at tt and 15.5 dB at ss_cold, which the specification does not ask for.
      - medium
      - ``bench/blocks/mismatch_paths.spice`` put one sigma into one device of each kind: the detector pair and stage 1's pair dominated, the detector loads next (design notes). The detector pair went to 8/0.6 um a finger, its tail and mirror to 24 um long, its loads to 1 by 52 um, and stage 1's pair to 48/2 um.
-     - Rows ``supply_rejection_mismatch_margin`` (at least 26 dB at tt), ``supply_rejection_mismatch_cold`` and ``supply_rejection_mismatch_hot`` (at least 20 dB), worst of 30 samples: 28.4, 26.2 and 23.7 dB with every block extracted (``signoff sim signoff/moswur.toml supply_rejection --corner tt,ss_cold,ff_hot --samples 30``). The larger detector pair cost the 3-sigma part at ff, 1.08 V, 125 C its margin (DR-46).
+     - Rows ``supply_rejection_mismatch_margin`` (at least 26 dB at tt), ``supply_rejection_mismatch_cold`` and ``supply_rejection_mismatch_hot`` (at least 20 dB), worst of 30 samples: 27.9, 26.4 and 23.6 dB at tt, ss_cold and ff_hot with every block extracted (the clean-clone ``.ci/run`` that the README names). The larger detector pair cost the 3-sigma part at ff, 1.08 V, 125 C its margin (DR-46).
    * - DR-41 to DR-45
      - Duty-cycled listening and the 2.4 GHz channel: static paths left on while off, the controller's power outside every current row, a channel change restarting the core and stepping the couplings, the 2.44 GHz CPU time, and a count through the settle time.
      - high to medium

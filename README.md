@@ -95,7 +95,7 @@ bbamp is drawn by `layout/bbamp.tcl` and gets the same KLayout step as rfcore. T
 | Rlat | eighteen bars, p and n alternating |
 | bias | Rcm, Rnb in ten bars, Rref, then Cvb, Ccm and Cnb |
 
-`signoff run signoff/bbamp.toml` finds no DRC error and an LVS match. Its rows are the baseband's gain at 1 MHz from det to bb (at least 28.5 dB, 1 dB under the schematic's lowest corner) and its upper -3 dB frequency (0.7 to 2.0 MHz), both on the extracted block at the three corners. The first drawing held the block's own supply rejection to 49 to 52 dB against 72 dB on the schematic (design notes), and the mended one reads 67.5 dB.
+`signoff run signoff/bbamp.toml` finds no DRC error and an LVS match. Its rows are the baseband's gain at 1 MHz from det to bb (at least 28.5 dB, 1 dB under the schematic's lowest corner) and its upper -3 dB frequency (0.7 to 2.0 MHz), both on the extracted block at the three corners. The first drawing held the block's own supply rejection to 49 to 52 dB against 72 dB on the schematic, and the mended one reads 67.5, 67.7 and 67.4 dB at tt, ss_cold and ff_hot (the bbamp block bench run once on a scratch configuration with the extracted block, design notes).
 
 ## Drawn test mux
 
