@@ -4,10 +4,14 @@ MOSWUR burst through the whole receiver
 .include bench/controller.spice
 .param pin_dbm=-45 ripple_vpp=0
 .param tstart=2u tbit=1u tclk=250n
+* The clk runs free against the transmitter, so the sample nearest mid-bit can come up to
+* half a clk period early. clk_lead moves every clk rise that far ahead of mid-bit.
+.param clk_lead=0
 .param readout_first=19.6u readout_period=1.25u
 .csparam tstart={tstart}
 .csparam tbit={tbit}
 .csparam tclk={tclk}
+.csparam clk_lead={clk_lead}
 .csparam vsupply={vdd}
 .csparam ripple={ripple_vpp}
 .csparam readout_first={readout_first}
@@ -31,7 +35,7 @@ vbench vbench 0 {vdd}
 * offset bench and burst clock fall).
 vclk clk_gen 0 pwl(0n 0 0.1n {0.1*vdd} 0.2n {0.2*vdd} 0.3n {0.3*vdd} 0.4n {0.4*vdd} 0.5n {0.5*vdd} 0.6n {0.6*vdd} 0.7n {0.7*vdd} 0.8n {0.8*vdd} 0.9n {0.9*vdd} 1.0n {1.0*vdd}
 + 125n {vdd} 125.1n {0.9*vdd} 125.2n {0.8*vdd} 125.3n {0.7*vdd} 125.4n {0.6*vdd} 125.5n {0.5*vdd} 125.6n {0.4*vdd} 125.7n {0.3*vdd} 125.8n {0.2*vdd} 125.9n {0.1*vdd} 126.0n {0.0*vdd}
-+ 250n 0) r=0
++ 250n 0) r=0 td={clk_lead > 0 ? tclk - clk_lead - 0.5n : 0}
 Rclk clk_gen clk_src 50
 Xclk clk clk_src vbench 0 sg13g2_buf_2
 
@@ -91,10 +95,14 @@ if ripple > 0
     alter @vripple[pulse] = [ 0 $&ripple $&phase 1n 1n 24n 50n ]
     tran 1n 1.8u
     let latch_diff = v(xrx.lat_p) - v(xrx.lat_n)
-    meas tran r1 find latch_diff at=1u
-    meas tran r2 find latch_diff at=1.25u
-    meas tran r3 find latch_diff at=1.5u
-    meas tran r4 find latch_diff at=1.75u
+    let edge1 = 1u - const.clk_lead
+    let edge2 = edge1 + 250n
+    let edge3 = edge2 + 250n
+    let edge4 = edge3 + 250n
+    meas tran r1 find latch_diff at=$&edge1
+    meas tran r2 find latch_diff at=$&edge2
+    meas tran r3 find latch_diff at=$&edge3
+    meas tran r4 find latch_diff at=$&edge4
     let const.residue[const.index] = (r1 + r2 + r3 + r4)/4
     let const.index = const.index + 1
   end
@@ -123,9 +131,24 @@ if ripple > 0
 end
 
 * burst and read-out
+* Only the mid-bit burst without ripple is counted, so the others stop after the burst. The
+* read-out's clk and ripple edges cost about a tenth of a burst without ripple and a fifth with it.
+setplot const
+let readout = 1
+if ripple > 0
+  let readout = 0
+end
+if clk_lead > 0
+  let readout = 0
+end
+let tstop = 18.5u
+if readout > 0
+  let tstop = 33.4u
+end
+
 * The step is capped at 10 ns, not at the 1 ns print step, so the read-out without a carrier
 * takes longer steps. The carrier holds the burst's steps far below either cap.
-tran 1n 33.4u 0 10n
+tran 1n $&tstop 0 10n
 meas tran supply_avg avg i(vdd) from=2u to=18u
 let supply_ua = -supply_avg*1e6
 print supply_ua
@@ -146,6 +169,8 @@ end
 echo "tstart $&tstart" > burst_params.txt
 echo "tbit $&tbit" >> burst_params.txt
 echo "tclk $&tclk" >> burst_params.txt
+echo "clk_lead $&clk_lead" >> burst_params.txt
+echo "readout $&const.readout" >> burst_params.txt
 echo "vdd $&vsupply" >> burst_params.txt
 echo "ripple $&ripple" >> burst_params.txt
 echo "readout_first $&readout_first" >> burst_params.txt

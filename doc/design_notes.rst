@@ -233,6 +233,26 @@ Three things were run at that crossing with the same netlists but rfcore from it
 
 The same runs show the model's agreement at ss_cold at 2.1 dB, over the 1.5 dB limit, on the first 0 of the preamble (-1.14 mV on the model, -0.90 mV on the transistors). The larger stage-1 pair left that bit nearer zero than before (-2.0 mV), where a 0.25 mV error is a large ratio. The other bits agree within 0.3 dB.
 
+Baseband: the first preamble 0 with a free-running clk
+------------------------------------------------------
+
+The sign-off bursts put a clk rise on every mid-bit. The clk runs free against the transmitter, so the sample nearest mid-bit can come up to 125 ns early, and there the first 0 of the preamble was decided 1. With every clk rise 124.5 ns before mid-bit (``clk_lead`` in ``bench/burst.spice``) and every block extracted, it read -12.9 mV on the correct side at ss, 1.32 V, -40 C at -45 dBm, and -1.96 and -0.74 mV at the two ripple phases at ss_cold with -42 dBm and 100 mV of ripple. The same bit kept 8.3 mV at ss_cold, 95.7 mV at tt and 128.3 mV at ff_hot at -45 dBm (``signoff sim signoff/moswur.toml burst --corner ... --at clk_lead=124.5e-9``, before the repair). The new rows ``receive_early_clk_cold_high`` and ``ripple_early_clk_plus`` and ``_minus`` failed on that design.
+
+At the first 0 both couplings have drooped for one bit only. Stage 2 limits at these levels, so the latch coupling's droop is a share of the limited swing and no longer grows with the input. Only the input coupling's droop does, and bb1 must cross zero before the sample. With a dominant pole of time constant tau and an input droop d over one bit, that needs exp(-t / tau) under d / (1 - d), where t is about 375 ns less the detector's and stage 2's delays. At ss_cold the stage-1 pole was 0.94 MHz and the input corner 15.3 kHz (d of 9%), because Rin was rhigh (-2300 ppm/K and +-25% at the resistor corners). Both were lowest at the same corner. A stronger input only raises the residue, which is why 1.32 V and -40 dBm were worse.
+
+The repair was chosen on the bbamp block bench (``bench/blocks/bbamp.spice`` with ``sample_lead=124.5e-9``, bbamp schematic, detector-like source, 10 and 30 mV detector steps), where the old design read -21 and -128 mV at ss, 1.32 V, -40 C:
+
+* Half the bandwidth capacitance put ss_cold's pole at 1.53 MHz and read +55 mV (+175 mV with a 100 mV step), but the bandwidth at ff_hot rose to 2.64 MHz, over the 2.0 MHz of the baseband's bandwidth row. rppd and cmim move together at the resistor and capacitor corners, and that alone spreads the pole 1.49 times between ss_cold and ff_hot (1.8 times with the transistors), so no capacitor value holds both ends.
+* 0.85 of the capacitance alone read +1.2 mV, and 0.7 of it -71 mV with a 100 mV step, at 2.16 MHz at ff_hot.
+* Rin in rppd at the old 1.77 Mohm put the input corner at 20 kHz at ss_cold and still read -294 mV with a 100 mV step. Rin in rhigh cut to 30 kHz at tt read +15 mV, with 52 kHz at ff_hot.
+* Rin in rppd at 30 kHz and 0.85 of the capacitance read +33 and +31 mV, so the margin no longer falls as the input grows. Rlat in rppd as well added about 15 mV but needs 114 bars, and was not taken.
+
+The first drawing of that repair (1.39 Mohm of Rin in sixty 90 um bars) passed DRC and LVS, but its 48 extra r3_cmc instances and their extracted capacitors made every receiver transient 19% slower (a 6 us burst run beside the old design, same load). Fix: Cin is now 6 pF a side in two 3 pF units and Rin 0.70 Mohm in fifteen bars a side, which keeps the time constant and costs 8% instead. The larger Cin also gives the pair's gate more of the signal, so the input corner reads 33, 28 and 39 kHz at tt, ss_cold and ff_hot, against 24, 15 and 41 kHz with rhigh. The two bandwidth capacitors are 0.80 pF each, and the pole reads 1.33, 1.06 and 1.84 MHz (block bench, extracted bbamp).
+
+With every block extracted, the first 0 with each clk rise 124.5 ns early now keeps 117.7 mV at ss, 1.32 V, -40 C, 60.6 mV at ss_cold, 138.5 mV at tt and 143.4 mV at ff_hot (bit 12 there), at -45 dBm (same command). Under the 100 mV ripple at -42 dBm it keeps 80.7 and 85.0 mV at the two ripple phases at ss_cold and 202.4 and 208.3 mV at tt, with the ripple residue at the early edges within 1.7 mV. The review of the repair (design review) put the smallest early margin at the crossing of fast hot transistors with wcs passives at 1.08 V, where the receiver reads 32.6 mV with every bit correct (``signoff sim`` of ``burst`` on a scratch configuration with that corner, extracted). That is under the 36 mV that ``decision_margin_early_clk`` holds at the three corners, and it stands in ``signoff/pending``. The same review found the baseband's gain from det to bb at 1 MHz at 27.9 dB at that crossing (extracted), under the 28.5 dB that ``bb_gain`` holds at its corners. It read 26.2 to 26.8 dB on the schematic before the repair, and it is listed too.
+
+On the model the 3-sigma part at ff, 1.08 V, 125 C now counts 102 errors of 16,000 at -46 dBm, against 180, and the other three corners keep 0. The bb1 noise rose from 1.53, 1.34 and 1.49 mV rms to 1.62, 1.43 and 1.54 mV at tt, ss_cold and ff_hot with the higher pole, and the larger Cin adds about 0.7 dB of signal. The model's agreement at ss_cold, 2.1 dB on the first 0 before, reads 0.62 dB, because that bit now sits well below zero at bb1 (``signoff sim signoff/moswur.toml model``, every block extracted). The worst of 30 mismatch samples of the supply rejection reads 27.6, 25.7 and 23.5 dB at tt, ss_cold and ff_hot, against 27.9, 26.4 and 23.6 dB, because the larger Cin passes 0.7 dB more of the detector's own ripple difference to the baseband (``signoff sim signoff/moswur.toml supply_rejection --samples 30``, extracted). The block's own rejection on the extracted bbamp is 68.9, 67.1 and 70.9 dB at tt, ss_cold and ff_hot (the bbamp block bench on a scratch configuration with the layout). The cell is now 109.0 by 348.7 um (38,006 um2, from 30,945).
+
 Model bench: recovered singular matrix
 --------------------------------------
 

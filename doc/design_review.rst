@@ -220,8 +220,13 @@ The plan was reviewed before design by reviewers who saw only the specification 
    * - DR-46
      - The baseband passed its noise up to 5.6 MHz at ff, 1.08 V, 125 C, while a 1 Mb/s decision needs about 1 MHz, so a 3-sigma part counted 302 and 415 errors of 16,000 at -46 dBm there (model).
      - high
-     - Two 0.94 pF cmim across stage 1's loads set a dominant pole of 1.2 MHz at tt, 0.9 MHz at ss_cold and 1.6 MHz at that crossing. A lower stage-1 input bias, a 3 pF input coupling, wider pairs and larger loads raise the gain where the latch offset is referred. The model's band-pass fit is exact for close corners (design notes).
-     - The rows of DR-37 and ``model_agreement`` at the three corners. Before the supply-rejection mend (DR-40), the clean-clone ``.ci/run`` read 0 at the three corners and 6 of 16,000 at the crossing. After it, with every block extracted, the crossing counts 180 of 16,000 and ``make sweep`` puts the 3-sigma part at 1e-3 at -50.7, -50.0, -47.6 and -45.0 dBm at tt, ss_cold, ff_hot and ff 1.08 V 125 C, and ``model_agreement`` reads 2.1 dB at ss_cold on a bit near zero. Both rows are in ``signoff/pending`` with their figures and attempts (design notes, 3-sigma part after the supply-rejection mend).
+     - Two cmim across stage 1's loads set a dominant pole near 1 MHz (sizes since DR-47). A lower stage-1 input bias, a 3 pF input coupling, wider pairs and larger loads raise the gain where the latch offset is referred. The model's band-pass fit is exact for close corners (design notes).
+     - The rows of DR-37 and ``model_agreement`` at the three corners. Before the supply-rejection mend (DR-40), the clean-clone ``.ci/run`` read 0 at the three corners and 6 of 16,000 at the crossing. After it, with every block extracted, the crossing counts 180 of 16,000 and ``make sweep`` puts the 3-sigma part at 1e-3 at -50.7, -50.0, -47.6 and -45.0 dBm at tt, ss_cold, ff_hot and ff 1.08 V 125 C, and ``model_agreement`` read 2.1 dB at ss_cold on a bit near zero. After DR-47 the crossing counts 102 and the agreement reads 0.62 dB. The crossing's row is in ``signoff/pending`` with its figures and attempts (design notes).
+   * - DR-47
+     - A free-running clk samples the first preamble 0 up to 125 ns early. At ss, 1.32 V, -40 C it was decided 1.
+     - high
+     - Rin in rppd, Cin 6 pF, 0.80 pF bandwidth capacitors (design notes).
+     - The ``receive_early_clk`` and ``ripple_early_clk`` rows.
 
 The findings DR-11 to DR-13 come from a second review, of the change to M1's bias, by a reviewer who saw only the specification and the revised plan. Its proposal for DR-11 (source degeneration) was adopted, and the moderate-inversion bias without degeneration was dropped.
 

@@ -97,10 +97,12 @@ proc via2 {x y} {
 
 # ---------------------------------------------------------------- placement
 
-# input couplings, bars of Rin above them
-cmim cin_p -24.45 22.95 44.7
-cmim cin_n  24.45 22.95 44.7
-bars rin 0 53.39 rhigh 0.5 91.2 12
+# input couplings, two units a side, bars of Rin above them
+set rin_bars 30
+foreach {name x y} {cin_p1 -24.45 5.07 cin_n1 24.45 5.07 cin_p2 -24.45 -41.83 cin_n2 24.45 -41.83} {
+    cmim $name $x $y 44.7
+}
+bars rin 0 44.45 rppd 0.5 90 $rin_bars
 
 # stage 1: dummy, M1p1, M1n1, M1n2, M1p2, dummy from below; noise-bandwidth caps beside
 foreach {name k steps} {
@@ -109,8 +111,8 @@ foreach {name k steps} {
 } {
     fet $name 0 [expr {64.6 + 3.1 * $k}] $steps 24 2
 }
-cmim cbw_a -29.5 75.6 25
-cmim cbw_b  29.5 75.6 25
+cmim cbw_a -30.45 76.55 23.1
+cmim cbw_b  30.45 76.55 23.1
 
 # tail row: tail1 and tail2 units interleaved about Mref, drains outwards
 set yd 96.5
@@ -171,27 +173,40 @@ rect m6 -52.85 185.65 52.85 187.35
 # in_p and in_n: Cin bottom plate, a riser to the gate strap, and the outer bar at
 # either end of Rin. The n chain runs down from the top, so that turning Rin half a
 # turn about its centre maps one chain onto the other, ends and neighbours included.
-foreach {s b side} {-1 0 l 1 11 r} {
+foreach {s b side} [list -1 0 l 1 [expr {$rin_bars - 1}] r] {
     set x [expr {$s * 48.9}]
-    rect m5 [expr {$s * 47.4}] 44.6 [expr {$s * 49.3}] 45.9
-    drop $x 45.0 3 5
+    rect m5 [expr {$s * 47.4}] 26.72 [expr {$s * 49.3}] 28.02
+    drop $x 27.12 3 5
     set e [tip rin $b $side]
     wire m1 0.2 [lindex $e 0] [lindex $e 1] $x [lindex $e 1]
     drop $x [lindex $e 1] 1 3
-    wire m3 0.3 $x 45.0 $x 61.2 [expr {$s * 13.4}] 61.2 [expr {$s * 13.4}] 77.0
+    wire m3 0.3 $x 27.12 $x 61.2 [expr {$s * 13.4}] 61.2 [expr {$s * 13.4}] 77.0
 }
 
-# Rin jumpers: on the right the p chain takes the outer column, on the left the n chain
-foreach {a b side depth} {
-    0 2 r 1  4 6 r 1  8 10 r 1  3 5 r 0  7 9 r 0
-    2 4 l 0  6 8 l 0  1 3 l 1  5 7 l 1  9 11 l 1
-} {
-    skip rin $a $b $side $depth
+# the two Cin units of a side: bottom plates joined across the gap, top plates by a strap
+foreach s {-1 1} {
+    rect m5 [expr {$s * 3.0}] -18.98 [expr {$s * 45.9}] -17.78
+    rect m6 [expr {$s * 23.45}] -41.83 [expr {$s * 25.45}] 5.07
 }
 
-# vb_in: along the last bar of each chain to the centre, then up the axis on Metal5
-set a [tip rin 10 l]
-set b [tip rin 1 r]
+# Rin jumpers: the p chain on the even bars from the bottom, the n chain on the odd bars
+# from the top. On the right the p chain takes the outer column, on the left the n chain.
+for {set j 0} {$j < $rin_bars / 2 - 1} {incr j} {
+    set top [expr {$rin_bars - 1 - 2 * $j}]
+    if {$j % 2 == 0} {
+        skip rin [expr {2 * $j}] [expr {2 * $j + 2}] r 1
+        skip rin [expr {$top - 2}] $top l 1
+    } else {
+        skip rin [expr {2 * $j}] [expr {2 * $j + 2}] l 0
+        skip rin [expr {$top - 2}] $top r 0
+    }
+}
+
+# vb_in: along the last bar of each chain to the centre, then up the axis on Metal5. Each
+# bar turns the chain round, so the side of its last end follows the bar count.
+set far [expr {($rin_bars / 2) % 2 == 0 ? "l" : "r"}]
+set a [tip rin [expr {$rin_bars - 2}] $far]
+set b [tip rin 1 [expr {$far eq "l" ? "r" : "l"}]]
 foreach e [list $a $b] { drop [lindex $e 0] [lindex $e 1] 2 3 }
 wire m3 0.3 [lindex $a 0] [lindex $a 1] 0 [lindex $a 1] 0 [lindex $b 1] [lindex $b 0] [lindex $b 1]
 drop 0 53.39 3 5
@@ -199,13 +214,13 @@ wire m5 0.4 0 53.39 0 203.5
 
 # vss shields above and below Rin: vb_in's path is point-symmetric, and without them
 # its upper half lay nearer the in_p line and its lower half nearer the Cin_n plate
-foreach y {46.7 60.2} { wire m3 0.3 -48.3 $y 48.3 $y }
+foreach y {28.82 60.2} { wire m3 0.3 -48.3 $y 48.3 $y }
 wire m3 0.3 0 60.2 0 62.6
 drop 0 62.6 1 3
 foreach x {-20 20} {
-    drop $x 46.7 3 4
+    drop $x 28.82 3 4
     drop $x 60.2 3 4
-    wire m4 0.3 $x 46.7 $x 60.2
+    wire m4 0.3 $x 28.82 $x 60.2
 }
 
 # ---------------------------------------------------------------- stage 1
@@ -437,7 +452,7 @@ foreach {x1 x2 y} {-54.2 -46.4 225.0 -54.2 -46.4 270.0 52.5 54.2 236.0} {
 }
 
 # Metal2 landing area on the small bar-end pads (M2.d)
-foreach {r n} {rin 12 rlat 18 rcm 5 rnb 10} {
+foreach {r n} [list rin $rin_bars rlat 18 rcm 5 rnb 10] {
     for {set b 0} {$b < $n} {incr b} {
         foreach side {l r} { eval sq m2 [tip $r $b $side] 0.44 }
     }
@@ -448,8 +463,8 @@ foreach r {rref_tap rref_top} {
 
 # ---------------------------------------------------------------- labels
 
-tag det_p m6 -24.45 22.95 1
-tag det_n m6 24.45 22.95 1
+tag det_p m6 -24.45 5.07 1
+tag det_n m6 24.45 5.07 1
 tag bb_p m3 -10 120.2 1
 tag bb_n m3 10 120.2 1
 tag lat_p m5 -48.9 166.0 1

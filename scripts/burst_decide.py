@@ -19,7 +19,7 @@ def read_params(path):
             if len(words) != 2:
                 raise BadRun(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
             params[words[0]] = words[1]
-    numbers = ("tstart", "tbit", "tclk", "vdd", "ripple", "readout_first", "readout_period")
+    numbers = ("tstart", "tbit", "tclk", "clk_lead", "vdd", "ripple", "readout", "readout_first", "readout_period")
     for name in numbers + ("bits",):
         if name not in params:
             raise BadRun(f"{path}: no {name}")
@@ -27,6 +27,8 @@ def read_params(path):
         timing = {name: float(params[name]) for name in numbers}
     except ValueError as error:
         raise BadRun(f"{path}: {error}")
+    if timing["readout"] not in (0.0, 1.0):
+        raise BadRun(f"{path}: readout must be 0 or 1, got {params['readout']!r}")
     bits = params["bits"]
     if not bits or set(bits) - {"0", "1"}:
         raise BadRun(f"{path}: bits must be 0s and 1s, got {bits!r}")
@@ -87,8 +89,17 @@ def rising_edges(time, clock, threshold):
     return edges
 
 
+# The bench's clk crosses half supply 0.5 ns into its edge and passes a kit buffer, so its
+# rises sit a little later than the lead that the run asks for.
+EDGE_TOLERANCE = 5e-9
+
+
 def decision_edges(timing, bits, time, clock):
-    """Return the clock rise nearest each mid-bit, the edge whose decision is the bit."""
+    """Return the clock rise nearest each mid-bit, the edge whose decision is the bit.
+
+    Each must lie the run's clk_lead ahead of mid-bit, so that a clock in the wrong place
+    fails the run instead of being judged at another phase.
+    """
     edges = rising_edges(time, clock, timing["vdd"] / 2)
     if not edges:
         raise BadRun("the clock never rises")
@@ -96,8 +107,10 @@ def decision_edges(timing, bits, time, clock):
     for index in range(len(bits)):
         middle = timing["tstart"] + (index + 0.5) * timing["tbit"]
         edge = min(edges, key=lambda candidate: (abs(candidate - middle), candidate))
-        if abs(edge - middle) > timing["tclk"]:
-            raise BadRun(f"no clock edge near mid-bit {index}")
+        lead = middle - edge
+        if abs(lead - timing["clk_lead"]) > EDGE_TOLERANCE:
+            raise BadRun(f"the clk rise nearest mid-bit {index} leads it by {1e9 * lead:.1f} ns, "
+                         f"not by {1e9 * timing['clk_lead']:.1f} ns")
         chosen.append(edge)
     return chosen
 
@@ -164,13 +177,16 @@ def main(folder):
         decided = decide(timing, bits, time, data, clock)
         margin = margins(timing, bits, time, latch, clock)
         per_phase[figure] = sum(sent != got for sent, got in zip(bits, decided))
+        edges = decision_edges(timing, bits, time, clock)
+        lead = sum(timing["tstart"] + (index + 0.5) * timing["tbit"] - edge for index, edge in enumerate(edges))
+        print(f"{name}: clk rise {1e9 * lead / len(edges):.1f} ns before mid-bit")
         print(f"{name}: bit  sent  decided  margin_mv")
         for index, (sent, got, volts) in enumerate(zip(bits, decided, margin)):
             flag = "  error" if sent != got else ""
             print(f"{index:3d}  {sent:4d}  {got:7d}  {1e3 * volts:9.2f}{flag}")
             if worst is None or volts < worst[0]:
                 worst = (volts, index, name)
-        if name == "burst_wave.txt":
+        if name == "burst_wave.txt" and timing["readout"] > 0:
             count = read_count(timing, time, dout)
 
     # With no ripple every phase is the same, so the one burst stands for both.
@@ -181,7 +197,8 @@ def main(folder):
     print(f"smallest margin at bit {worst[1]} of {worst[2]}")
     print(f"bit_errors = {max(per_phase.values())}")
     print(f"margin_mv = {1e3 * worst[0]:.3f}")
-    print(f"count_ones = {count}")
+    if timing["readout"] > 0:
+        print(f"count_ones = {count}")
 
 
 if __name__ == "__main__":

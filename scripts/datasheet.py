@@ -248,7 +248,7 @@ def read_sweep_record(path, corner):
 # Burst run
 
 def find_burst_run(folder=BURST_RUNS):
-    """The tt run of make sim at -45 dBm, 1.2 V and no ripple."""
+    """The tt run of make sim at -45 dBm, 1.2 V, no ripple and a clk rise on each mid-bit."""
     found = []
     names = sorted(os.listdir(folder)) if os.path.isdir(folder) else []
     for name in names:
@@ -259,7 +259,7 @@ def find_burst_run(folder=BURST_RUNS):
             continue
         timing, _ = burst_decide.read_params(os.path.join(run, "burst_params.txt"))
         params = deck_params(os.path.join(run, "run.sp"))
-        if (params.get("pin_dbm") == BURST_DBM and timing["ripple"] == 0
+        if (params.get("pin_dbm") == BURST_DBM and timing["ripple"] == 0 and timing["clk_lead"] == 0
                 and abs(timing["vdd"] - BURST_VDD) < 1e-9):
             found.append(run)
     if len(found) != 1:
@@ -421,7 +421,10 @@ def supply_currents(run):
         rows.append((corner, params, number(found[0], f"{folder}/{name}")))
     if not rows:
         raise DatasheetError(f"{folder}: no burst runs")
-    rows.sort(key=lambda row: (CORNERS.index(row[0]), row[1].get("ripple_vpp", 0),
+    for corner, params, _ in rows:
+        if "clk_lead" not in params:
+            raise DatasheetError(f"{folder}: a {corner} burst run without clk_lead")
+    rows.sort(key=lambda row: (CORNERS.index(row[0]), row[1].get("ripple_vpp", 0), row[1]["clk_lead"],
                                -row[1].get("pin_dbm", 0), -row[1].get("vdd", 0)))
     return rows
 
@@ -780,11 +783,13 @@ def write_datasheet(signoff_run, out="doc/datasheet.md", config="signoff/moswur.
     add(f"The supply current is the average over the burst in each burst run of `{SIGNOFF_COMMAND}` "
         f"({signoff_netlist}).")
     add("")
-    add("| Corner | Supply (V) | Temperature (C) | Input (dBm) | Supply ripple (mV pp) | Current (uA) |")
-    add("|---|---|---|---|---|---|")
+    add("| Corner | Supply (V) | Temperature (C) | Input (dBm) | Supply ripple (mV pp) | clk rise before mid-bit (ns) "
+        "| Current (uA) |")
+    add("|---|---|---|---|---|---|---|")
     for corner, params, microamps in currents:
         add(f"| {corner} | {figure_text(params['vdd'])} | {figure_text(params['temp'])} | "
-            f"{figure_text(params['pin_dbm'])} | {figure_text(1e3 * params['ripple_vpp'])} | {microamps:.1f} |")
+            f"{figure_text(params['pin_dbm'])} | {figure_text(1e3 * params['ripple_vpp'])} | "
+            f"{figure_text(1e9 * params['clk_lead'])} | {microamps:.1f} |")
     add("")
 
     add("## Gain over temperature")

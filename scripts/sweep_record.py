@@ -72,7 +72,7 @@ def record(levels, corner, command, status, params, offset=None):
              f"# command: {command}",
              f"# exit status of the model run: {status}",
              f"# parameters: {params}, from the model bench at {CONDITIONS.get(corner, corner)} "
-             "(extracted rfcore and latch)"]
+             "(extracted rfcore, bbamp and latch)"]
     if offset is not None:
         lines.append(f"# latch offset: a 3-sigma bound of 40 mismatch samples of the extracted latch "
                      f"({offset[1]})")

@@ -29,21 +29,44 @@ XRnb10 nnb9 nbias_f vss rhigh w=0.5u l=100u b=0
 XCnb nbias_f vss cap_cmim w=58u l=58u     $ 5 pF
 
 * input coupling
-XCin_p det_p in_p cap_cmim w=44.7u l=44.7u     $ 3 pF, so the pair's gate takes less of the signal
-XCin_n det_n in_n cap_cmim w=44.7u l=44.7u
-* 1.77 M in six 91 um bars a side, 30 kHz with 3 pF
-XRin_p1 in_p nin_p1 vss rhigh w=0.5u l=91.2u b=0
-XRin_p2 nin_p1 nin_p2 vss rhigh w=0.5u l=91.2u b=0
-XRin_p3 nin_p2 nin_p3 vss rhigh w=0.5u l=91.2u b=0
-XRin_p4 nin_p3 nin_p4 vss rhigh w=0.5u l=91.2u b=0
-XRin_p5 nin_p4 nin_p5 vss rhigh w=0.5u l=91.2u b=0
-XRin_p6 nin_p5 vb_in vss rhigh w=0.5u l=91.2u b=0
-XRin_n1 in_n nin_n1 vss rhigh w=0.5u l=91.2u b=0
-XRin_n2 nin_n1 nin_n2 vss rhigh w=0.5u l=91.2u b=0
-XRin_n3 nin_n2 nin_n3 vss rhigh w=0.5u l=91.2u b=0
-XRin_n4 nin_n3 nin_n4 vss rhigh w=0.5u l=91.2u b=0
-XRin_n5 nin_n4 nin_n5 vss rhigh w=0.5u l=91.2u b=0
-XRin_n6 nin_n5 vb_in vss rhigh w=0.5u l=91.2u b=0
+* 6 pF a side in two 3 pF units, so Rin needs only 0.70 M and the pair's gate capacitance divides less of the signal
+XCin_p1 det_p in_p cap_cmim w=44.7u l=44.7u
+XCin_p2 det_p in_p cap_cmim w=44.7u l=44.7u
+XCin_n1 det_n in_n cap_cmim w=44.7u l=44.7u
+XCin_n2 det_n in_n cap_cmim w=44.7u l=44.7u
+* 0.70 M of rppd in fifteen 90 um bars a side, 30 kHz with 6 pF. rppd holds the corner near
+* 30 kHz over temperature and the resistor corners, where rhigh fell to 15 kHz at ss_cold.
+* That droop is what pulls bb1 below zero at the first preamble 0, because stage 2 limits.
+XRin_p1 in_p nin_p1 vss rppd w=0.5u l=90u b=0
+XRin_p2 nin_p1 nin_p2 vss rppd w=0.5u l=90u b=0
+XRin_p3 nin_p2 nin_p3 vss rppd w=0.5u l=90u b=0
+XRin_p4 nin_p3 nin_p4 vss rppd w=0.5u l=90u b=0
+XRin_p5 nin_p4 nin_p5 vss rppd w=0.5u l=90u b=0
+XRin_p6 nin_p5 nin_p6 vss rppd w=0.5u l=90u b=0
+XRin_p7 nin_p6 nin_p7 vss rppd w=0.5u l=90u b=0
+XRin_p8 nin_p7 nin_p8 vss rppd w=0.5u l=90u b=0
+XRin_p9 nin_p8 nin_p9 vss rppd w=0.5u l=90u b=0
+XRin_p10 nin_p9 nin_p10 vss rppd w=0.5u l=90u b=0
+XRin_p11 nin_p10 nin_p11 vss rppd w=0.5u l=90u b=0
+XRin_p12 nin_p11 nin_p12 vss rppd w=0.5u l=90u b=0
+XRin_p13 nin_p12 nin_p13 vss rppd w=0.5u l=90u b=0
+XRin_p14 nin_p13 nin_p14 vss rppd w=0.5u l=90u b=0
+XRin_p15 nin_p14 vb_in vss rppd w=0.5u l=90u b=0
+XRin_n1 in_n nin_n1 vss rppd w=0.5u l=90u b=0
+XRin_n2 nin_n1 nin_n2 vss rppd w=0.5u l=90u b=0
+XRin_n3 nin_n2 nin_n3 vss rppd w=0.5u l=90u b=0
+XRin_n4 nin_n3 nin_n4 vss rppd w=0.5u l=90u b=0
+XRin_n5 nin_n4 nin_n5 vss rppd w=0.5u l=90u b=0
+XRin_n6 nin_n5 nin_n6 vss rppd w=0.5u l=90u b=0
+XRin_n7 nin_n6 nin_n7 vss rppd w=0.5u l=90u b=0
+XRin_n8 nin_n7 nin_n8 vss rppd w=0.5u l=90u b=0
+XRin_n9 nin_n8 nin_n9 vss rppd w=0.5u l=90u b=0
+XRin_n10 nin_n9 nin_n10 vss rppd w=0.5u l=90u b=0
+XRin_n11 nin_n10 nin_n11 vss rppd w=0.5u l=90u b=0
+XRin_n12 nin_n11 nin_n12 vss rppd w=0.5u l=90u b=0
+XRin_n13 nin_n12 nin_n13 vss rppd w=0.5u l=90u b=0
+XRin_n14 nin_n13 nin_n14 vss rppd w=0.5u l=90u b=0
+XRin_n15 nin_n14 vb_in vss rppd w=0.5u l=90u b=0
 
 * stage 1, linear, about 17 dB
 * Mirror units are repeated because one 16 um wide device mirrors 40% high in weak inversion.
@@ -67,10 +90,11 @@ XRL1n2 nl1n bb1_n vss rppd w=1u l=75u b=0
 * noise bandwidth
 * The latch samples the instantaneous difference, so every hertz that reaches it adds noise.
 * With RL1 and the pair's output resistance the two caps set the baseband's dominant pole:
-* 1.2 MHz at tt, 0.9 MHz at ss_cold, 1.6 MHz at ff, 1.08 V, 125 C. Lower at ss_cold, the
-* first preamble 1 would still hold bb1 above zero at the first 0's mid-bit.
-XCbw_a bb1_p bb1_n cap_cmim w=25u l=25u     $ 0.94 pF each, plates swapped so both sides see one bottom plate
-XCbw_b bb1_n bb1_p cap_cmim w=25u l=25u
+* 1.33 MHz at tt, 1.06 MHz at ss_cold, 1.84 MHz at ff_hot. The clk runs free, so the first
+* preamble 0 can be sampled 125 ns before its mid-bit, and bb1 must have crossed zero by then
+* at ss_cold. The upper limit is the 2 MHz noise bandwidth at ff_hot.
+XCbw_a bb1_p bb1_n cap_cmim w=23.1u l=23.1u     $ 0.80 pF each, plates swapped so both sides see one bottom plate
+XCbw_b bb1_n bb1_p cap_cmim w=23.1u l=23.1u
 
 * stage 2, limiting
 * A wide pair for gm/Id when hot, where its drains have only 0.17 V above the tail.

@@ -33,16 +33,22 @@ def latch_with(volts):
 
 
 def write_run(folder, decision, count_frame=None, ready=18.5e-6, stop=1, tstop=TSTOP, bits=BITS, step=2e-9,
-              latch=clean_latch, name="burst_wave.txt", ripple=0):
+              latch=clean_latch, name="burst_wave.txt", ripple=0, clk_lead=0.0, stated_lead=None, readout=None):
     """decision(edge_time) gives the latch's bit after each clock edge, latch(time) lat_p - lat_n.
 
-    tst_dout shows ready from the time ready, and each tester rise advances it by one
-    bit, 600 ns late: the count MSB first, the stop bit, then 0.
+    The clock rises clk_lead ahead of each mid-bit, and the parameter file states
+    stated_lead (clk_lead unless given). tst_dout shows ready from the time ready, and each
+    tester rise advances it by one bit, 600 ns late: the count MSB first, the stop bit, then 0.
     """
+    stated = clk_lead if stated_lead is None else stated_lead
+    if readout is None:
+        readout = int(ripple == 0 and stated == 0)
     with open(os.path.join(folder, "burst_params.txt"), "w") as handle:
-        handle.write(f"tstart {TSTART}\ntbit {TBIT}\ntclk {TCLK}\nvdd {VDD}\nripple {ripple}\nbits {bits}\n"
+        handle.write(f"tstart {TSTART}\ntbit {TBIT}\ntclk {TCLK}\nclk_lead {stated}\nvdd {VDD}\n"
+                     f"ripple {ripple}\nreadout {readout}\nbits {bits}\n"
                      f"readout_first {READOUT_FIRST}\nreadout_period {READOUT_PERIOD}\n")
-    edges = [index * TCLK for index in range(int(tstop / TCLK) + 1)]
+    delay = (-clk_lead) % TCLK
+    edges = [delay + (index - 1) * TCLK for index in range(int(tstop / TCLK) + 2)]
     frame = []
     if count_frame is not None:
         frame = [1] + [int(bit) for bit in format(count_frame, "09b")] + [stop, 0]
@@ -50,10 +56,12 @@ def write_run(folder, decision, count_frame=None, ready=18.5e-6, stop=1, tstop=T
     steps = int(tstop / step)
     for index in range(steps + 1):
         time = index * step
-        last = int(time // TCLK)
-        phase = time - last * TCLK
+        last = int((time - delay) // TCLK) + 1
+        phase = time - edges[last]
         clock = VDD * min(phase / 1e-9, 1.0) if phase < TCLK / 2 else VDD * max(0.0, 1 - (phase - TCLK / 2) / 1e-9)
         edge = edges[last] if phase >= 2e-9 else edges[last] - TCLK
+        if time < delay:
+            clock, edge = 0.0, -1.0
         data = VDD * decision(edge) if edge >= 0 else 0.0
         if frame and time >= ready:
             slot = sum(1 for rise in range(11) if time >= READOUT_FIRST + rise * READOUT_PERIOD + 600e-9)
@@ -131,11 +139,77 @@ class KnownAnswers(unittest.TestCase):
 
     def test_sample_nearest_mid_bit_half_period(self):
         # A factor of 2 in the bit period picks other edges and must show errors.
-        timing = {"tstart": TSTART, "tbit": TBIT / 2, "tclk": TCLK, "vdd": VDD}
+        timing = {"tstart": TSTART, "tbit": TBIT / 2, "tclk": TCLK, "clk_lead": 0.0, "vdd": VDD}
         write_run(self.folder, sent_bit, count_frame=1)
         time, data, _, clock, _ = burst_decide.read_wave(os.path.join(self.folder, "burst_wave.txt"))
         decided = burst_decide.decide(timing, [int(bit) for bit in BITS], time, data, clock)
         self.assertGreater(sum(int(sent) != got for sent, got in zip(BITS, decided)), 3)
+
+    def test_early_clock_decides_on_the_early_edge(self):
+        # The clock rises 124.5 ns before mid-bit. Only the decision of that edge carries the
+        # right bit; the edge after mid-bit, 125.5 ns late, carries the wrong one.
+        def decision(time):
+            offset = (time - TSTART) % TBIT
+            right = sent_bit(time, latency=0)
+            return right if abs(offset - (TBIT / 2 - 124.5e-9)) < 1e-9 else 1 - right
+        write_run(self.folder, decision, count_frame=16, clk_lead=124.5e-9)
+        code, figures = run_script(self.folder)
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["bit_errors"], 0)
+
+    def test_early_clock_margin_before_mid_bit(self):
+        # 9 mV in the 20 ns around the early edge, 40 mV from mid-bit on.
+        def latch(time):
+            offset = (time - TSTART) % TBIT
+            near = abs(offset - (TBIT / 2 - 124.5e-9)) < 10e-9
+            return (2 * sent_bit(time, latency=0) - 1) * (0.009 if near else 0.04)
+        write_run(self.folder, sent_bit, count_frame=16, latch=latch, clk_lead=124.5e-9)
+        self.assertAlmostEqual(run_script(self.folder)[1]["margin_mv"], 9.0, delta=0.05)
+
+    def test_clock_on_mid_bit_in_an_early_run_fails(self):
+        write_run(self.folder, sent_bit, count_frame=16, stated_lead=124.5e-9)
+        code, figures = run_script(self.folder)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("bit_errors", figures)
+
+    def test_early_clock_in_a_mid_bit_run_fails(self):
+        write_run(self.folder, sent_bit, count_frame=16, clk_lead=124.5e-9, stated_lead=0.0)
+        self.assertNotEqual(run_script(self.folder)[0], 0)
+
+    def test_run_without_read_out_has_no_count(self):
+        write_run(self.folder, sent_bit, count_frame=None, tstop=18.5e-6, clk_lead=124.5e-9)
+        code, figures = run_script(self.folder)
+        self.assertEqual(code, 0)
+        self.assertEqual(figures, {"bit_errors_phase_plus": 0, "bit_errors_phase_minus": 0, "bit_errors": 0,
+                                   "margin_mv": 50.0})
+
+    def test_read_out_run_without_frame_fails(self):
+        write_run(self.folder, sent_bit, count_frame=None, tstop=18.5e-6, readout=1)
+        self.assertNotEqual(run_script(self.folder)[0], 0)
+
+    def test_garbled_read_out_flag_fails(self):
+        write_run(self.folder, sent_bit, count_frame=16, readout="yes")
+        self.assertNotEqual(run_script(self.folder)[0], 0)
+        write_run(self.folder, sent_bit, count_frame=16, readout=2)
+        self.assertNotEqual(run_script(self.folder)[0], 0)
+
+    def test_missing_read_out_flag_fails(self):
+        write_run(self.folder, sent_bit, count_frame=16)
+        path = os.path.join(self.folder, "burst_params.txt")
+        with open(path) as handle:
+            kept = [line for line in handle if line.split()[0] != "readout"]
+        with open(path, "w") as handle:
+            handle.writelines(kept)
+        self.assertNotEqual(run_script(self.folder)[0], 0)
+
+    def test_missing_clk_lead_fails(self):
+        write_run(self.folder, sent_bit, count_frame=16)
+        path = os.path.join(self.folder, "burst_params.txt")
+        with open(path) as handle:
+            kept = [line for line in handle if not line.startswith("clk_lead")]
+        with open(path, "w") as handle:
+            handle.writelines(kept)
+        self.assertNotEqual(run_script(self.folder)[0], 0)
 
     def write_second_phase(self, decision, latch=clean_latch):
         write_run(self.folder, decision, tstop=18.5e-6, latch=latch, name="burst_wave_phase.txt", ripple=0.1)
@@ -146,7 +220,7 @@ class KnownAnswers(unittest.TestCase):
         code, figures = run_script(self.folder)
         self.assertEqual(code, 0)
         self.assertEqual(figures, {"bit_errors_phase_plus": 0, "bit_errors_phase_minus": 3,
-                                   "bit_errors": 3, "margin_mv": 50.0, "count_ones": 16})
+                                   "bit_errors": 3, "margin_mv": 50.0})
 
     def test_worst_phase_first(self):
         write_run(self.folder, lambda time: 1 - sent_bit(time) if time < TSTART + 2 * TBIT else sent_bit(time),
@@ -155,7 +229,7 @@ class KnownAnswers(unittest.TestCase):
         code, figures = run_script(self.folder)
         self.assertEqual(code, 0)
         self.assertEqual(figures, {"bit_errors_phase_plus": 2, "bit_errors_phase_minus": 1,
-                                   "bit_errors": 2, "margin_mv": 50.0, "count_ones": 16})
+                                   "bit_errors": 2, "margin_mv": 50.0})
 
     def test_garbled_second_phase_fails(self):
         write_run(self.folder, sent_bit, count_frame=16)

@@ -175,11 +175,12 @@ class Runs(unittest.TestCase):
             self.assertEqual(datasheet.netlist_words(folder),
                              "extracted rfcore and latch, the other blocks from their schematics")
 
-    def burst(self, root, name, vdd, ripple, pin):
+    def burst(self, root, name, vdd, ripple, pin, clk_lead=0):
         run = os.path.join(root, name)
+        readout = int(ripple == 0 and clk_lead == 0)
         write(os.path.join(run, "burst_params.txt"),
-              f"tstart 2E-06\ntbit 1E-06\ntclk 2.5E-07\nvdd {vdd}\nripple {ripple}\n"
-              "readout_first 1.96E-05\nreadout_period 1.25E-06\nbits 1010\n")
+              f"tstart 2E-06\ntbit 1E-06\ntclk 2.5E-07\nclk_lead {clk_lead}\nvdd {vdd}\nripple {ripple}\n"
+              f"readout {readout}\nreadout_first 1.96E-05\nreadout_period 1.25E-06\nbits 1010\n")
         write(os.path.join(run, "run.sp"), f"title\n.param vdd={vdd}\n.param pin_dbm={pin}\n")
         write(os.path.join(run, "burst_wave.txt"), "")
         return run
@@ -198,6 +199,7 @@ class Runs(unittest.TestCase):
         with tempfile.TemporaryDirectory() as root:
             self.burst(root, "tt_pin_dbm_-51.0_ripple_vpp_0.0", 1.2, 0, -51.0)
             self.burst(root, "tt_pin_dbm_-42.0_ripple_vpp_0.1", 1.2, 0.1, -42.0)
+            self.burst(root, "tt_clk_lead_1.245e-07_pin_dbm_-45.0", 1.2, 0, -45.0, clk_lead=1.245e-07)
             with self.assertRaises(datasheet.DatasheetError):
                 datasheet.find_burst_run(root)
 
@@ -214,21 +216,32 @@ class Runs(unittest.TestCase):
         with tempfile.TemporaryDirectory() as root:
             burst = os.path.join(root, "spec", "burst")
             write(os.path.join(burst, "ss_cold_pin_dbm_-45.0", "run.sp"),
-                  ".temp -40\n.param vdd=1.08\n.param pin_dbm=-45.0 ripple_vpp=0\n")
+                  ".temp -40\n.param vdd=1.08\n.param pin_dbm=-45.0 ripple_vpp=0 clk_lead=0\n")
             write(os.path.join(burst, "ss_cold_pin_dbm_-45.0", "run.log"), "supply_ua = 1.76e+02\n")
             write(os.path.join(burst, "tt_pin_dbm_-45.0", "run.sp"),
-                  ".temp 27\n.param vdd=1.2\n.param pin_dbm=-45.0 ripple_vpp=0\n")
+                  ".temp 27\n.param vdd=1.2\n.param pin_dbm=-45.0 ripple_vpp=0 clk_lead=0\n")
             write(os.path.join(burst, "tt_pin_dbm_-45.0", "run.log"), "x\nsupply_ua = 2.8457e+02\nend\n")
             rows = datasheet.supply_currents(root)
             self.assertEqual([(row[0], row[2]) for row in rows], [("tt", 284.57), ("ss_cold", 176.0)])
             write(os.path.join(burst, "tt_pin_dbm_-42.0_ripple_vpp_0.1", "run.sp"),
-                  ".temp 27\n.param vdd=1.2\n.param pin_dbm=-42.0 ripple_vpp=0.1\n")
+                  ".temp 27\n.param vdd=1.2\n.param pin_dbm=-42.0 ripple_vpp=0.1 clk_lead=0\n")
             write(os.path.join(burst, "tt_pin_dbm_-42.0_ripple_vpp_0.1", "run.log"), "supply_ua = 275.6\n")
             write(os.path.join(burst, "tt_pin_dbm_-51.0", "run.sp"),
-                  ".temp 27\n.param vdd=1.2\n.param pin_dbm=-51.0 ripple_vpp=0\n")
+                  ".temp 27\n.param vdd=1.2\n.param pin_dbm=-51.0 ripple_vpp=0 clk_lead=0\n")
             write(os.path.join(burst, "tt_pin_dbm_-51.0", "run.log"), "supply_ua = 282.2\n")
+            write(os.path.join(burst, "tt_clk_lead_1.245e-07_pin_dbm_-45.0", "run.sp"),
+                  ".temp 27\n.param vdd=1.2\n.param pin_dbm=-45.0 ripple_vpp=0 clk_lead=0\n.param clk_lead=1.245e-07\n")
+            write(os.path.join(burst, "tt_clk_lead_1.245e-07_pin_dbm_-45.0", "run.log"), "supply_ua = 283.1\n")
             rows = datasheet.supply_currents(root)
-            self.assertEqual([row[2] for row in rows], [284.57, 282.2, 275.6, 176.0])
+            self.assertEqual([row[2] for row in rows], [284.57, 282.2, 283.1, 275.6, 176.0])
+            self.assertEqual(rows[2][1]["clk_lead"], 1.245e-07)
+            write(os.path.join(burst, "tt_clk_lead_1.245e-07_pin_dbm_-45.0", "run.sp"),
+                  ".temp 27\n.param vdd=1.2\n.param pin_dbm=-45.0 ripple_vpp=0\n")
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.supply_currents(root)
+            os.remove(os.path.join(burst, "tt_clk_lead_1.245e-07_pin_dbm_-45.0", "run.sp"))
+            os.remove(os.path.join(burst, "tt_clk_lead_1.245e-07_pin_dbm_-45.0", "run.log"))
+            os.rmdir(os.path.join(burst, "tt_clk_lead_1.245e-07_pin_dbm_-45.0"))
             write(os.path.join(burst, "tt_pin_dbm_-45.0", "run.log"), "supply_ua = 2.8e+02\nsupply_ua = 3e+02\n")
             with self.assertRaises(datasheet.DatasheetError):
                 datasheet.supply_currents(root)

@@ -3,6 +3,9 @@ bbamp block bench: 30 mV OOK burst from a detector-like source, AC gains, supply
 .param vdd=1.2
 .param step=30m
 .param hi={0.8+step/2} lo={0.8-step/2} mid=0.8
+* The free-running clk can sample up to 125 ns before mid-bit.
+.param sample_lead=0
+.csparam sample_lead={sample_lead}
 
 * supply
 vdd vdd 0 dc {vdd} ac 0
@@ -81,12 +84,12 @@ let bb1_step_mv = (bb1_peak - bb1_idle) * 1e3
 let bb_swing_mv = (bb_max - bb_min) * 1e3
 print supply_ua bb1_step_mv bb_swing_mv
 
-* mid-bit margins, sign of the sent bit applied
+* margins at mid-bit less sample_lead, sign of the sent bit applied
 let k = 0
 let worst = 1e3
 let worst_a5 = 1e3
 foreach bit 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1
-  let tk = 2.5e-6 + k * 1e-6
+  let tk = 2.5e-6 + k * 1e-6 - sample_lead
   meas tran lat_mid$&k find latd at = $&tk
   let m = (2 * $bit - 1) * lat_mid$&k
   if m < worst

@@ -2,7 +2,7 @@
 
 MOSWUR is an 868 MHz on-off-keyed wake-up receiver macro for an SG13G2 microcontroller. It recovers a 1 Mb/s wake pattern at -45 dBm from a 50 ohm antenna port while the core sleeps, on a 1.08 to 1.32 V supply shared with the core. Every device is sg13_lv, and the circuit is hand-written SPICE on the IHP SG13G2 PDK. The RF core (LNA, its bias and the detector), the baseband amplifier, the latch and the test mux are drawn in Magic from the kit's generators, and the receiver's sign-off rows run on their extracted netlists. The kit's logic cells at the latch and the test-pad selects (sg13g2_buf_1, sg13g2_inv_1) are simulated from their schematics.
 
-The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate bias comes from a divider of rhigh and rppd that runs from vdd to a diode-connected replica of M1, so the gate tracks M1's threshold and rises with temperature by what holds gm, and the gain stays flat from -40 to 125 C. A pseudo-differential square-law detector with a matched replica branch turns the carrier into a differential envelope, and supply ripple reaches both branches alike. A two-stage AC-coupled baseband amplifier, whose bias reference is rhigh against rppd loads so that its gain rises with temperature, drives a StrongARM latch clocked at 4 MHz, and the bit is the latch sample nearest mid-bit. A capacitor across the first stage's loads sets the baseband's dominant pole near 1 MHz, because the latch samples the instantaneous difference and every hertz beyond what a 1 Mb/s bit needs only adds noise. A small SystemVerilog test controller on a three-wire tester port selects what the test pad shows and counts latch ones.
+The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate bias comes from a divider of rhigh and rppd that runs from vdd to a diode-connected replica of M1, so the gate tracks M1's threshold and rises with temperature by what holds gm, and the gain stays flat from -40 to 125 C. A pseudo-differential square-law detector with a matched replica branch turns the carrier into a differential envelope, and supply ripple reaches both branches alike. A two-stage AC-coupled baseband amplifier, whose bias reference is rhigh against rppd loads so that its gain rises with temperature, drives a StrongARM latch clocked at 4 MHz, and the bit is the latch sample nearest mid-bit. A capacitor across the first stage's loads sets the baseband's dominant pole between 1.1 and 1.9 MHz over the corners, because the latch samples the instantaneous difference and every hertz beyond what a 1 Mb/s bit needs only adds noise. The input coupling's resistor is rppd, so its corner stays near 30 kHz over temperature. Its droop over the first preamble 1 is what carries the first 0 across zero in time for a clk that samples early. A small SystemVerilog test controller on a three-wire tester port selects what the test pad shows and counts latch ones.
 
 ## Block diagram
 
@@ -16,7 +16,7 @@ The antenna feeds an off-core L-match and a cascode common-source LNA. Its gate 
  │ detector lna_out ─ Cc ─ MS gate      vdd ─ Cc ─ MR gate (replica)        │
  │          shared tail (vdd - Vgs)/Rref, bypassed at RF, RD loads to vdd   │
  └──────────────────────────────────────────────── det_p, det_n ───────────┘
- det_p/n ─ bbamp (drawn): 30 kHz ─ stage 1 (pole near 1 MHz) ─ bb1_p/n ─ stage 2 ─ bb_p/n ─ 30 kHz ─ lat_p/n
+ det_p/n ─ bbamp (drawn): 30 kHz ─ stage 1 (pole 1.1 to 1.9 MHz) ─ bb1_p/n ─ stage 2 ─ bb_p/n ─ 30 kHz ─ lat_p/n
  lat_p/n ─ latch (drawn: clock buffer, StrongARM, NAND SR latch) ─ data
  vbias_f, bb_p ─ testmux (drawn, two transmission gates) ─ test_pad
  data, tst_clk, tst_din ─ test controller (RTL) ─ sel_bias, sel_bb, tst_dout
@@ -53,11 +53,11 @@ In the `.ci/run` on a clean clone that these figures come from (2026-12-24, comm
 
 The decision margin is the smallest latch-input difference on the correct side at the decision edges. Its limit of 36 mV covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (24.7 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, extracted latch, against 25.2 mV on the schematic with the ramp bench before it) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The baseband's dominant pole took the 20 MHz ripple residue at the latch input at tt from about 9 mV to 0.6 mV (the burst's phase search at -42 dBm with 100 mV of ripple, `signoff sim signoff/moswur.toml burst --corner tt --at pin_dbm=-42 --at ripple_vpp=0.1`, extracted rfcore and latch, bbamp schematic, against DR-14's schematic figure before the pole, not rerun since bbamp was drawn). The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
 
-On the drawn core the return loss is -24.3, -23.5 and -26.6 dB at tt, ss_cold and ff_hot with the off-core match retuned to 91 nH and 0.30 pF (`gain` in `signoff run signoff/rfcore.toml`, extracted). The block benches of `bench/blocks.toml` run on the schematic only, and their figures (detector current and step, LNA loading by the detector, baseband gain) are in doc/design_review.rst. The bbamp block bench was rerun at the two range crossings after the baseband's noise-bandwidth change, and its smallest mid-bit margin for a 30 mV detector step is 360 mV with slow cold transistors and fast passives and 149 mV with fast hot transistors and slow passives, against 243 mV at tt (`signoff sim bench/blocks.toml bbamp --corner tt,ss_cold_passives_fast,ff_hot_passives_slow`, schematic). The crossings of the other blocks were run on the schematic before the core was drawn, and have not been rerun since. With all four blocks drawn, the receiver was run once at the three crossings of the ranges on a scratch configuration with the crossing corners of `bench/blocks.toml` and every block extracted (`signoff sim` of `burst` at -45 dBm, `gain_temp` and `supply_rejection`). With slow cold transistors and fast passives the decision margin is 172.7 mV, the gain varies by at most 0.70 dB, and the supply rejection is 32.4 dB (22.4 dB in the worst of 30 mismatch samples). With fast hot transistors and slow passives they are 71.6 mV, 0.31 dB and 30.8 dB (25.2 dB). At ff, 1.08 V, 125 C the decision margin is the CI row's 56.3 mV and the supply rejection 30.4 dB (25.8 dB, `signoff sim signoff/moswur.toml supply_rejection --corner ff_hot --at vdd=1.08`). Every burst bit was correct at each.
+On the drawn core the return loss is -24.3, -23.5 and -26.6 dB at tt, ss_cold and ff_hot with the off-core match retuned to 91 nH and 0.30 pF (`gain` in `signoff run signoff/rfcore.toml`, extracted). The block benches of `bench/blocks.toml` run on the schematic only, and their figures (detector current and step, LNA loading by the detector, baseband gain) are in doc/design_review.rst. The bbamp block bench was rerun at the two range crossings after the rppd input coupling, and its smallest mid-bit margin for a 30 mV detector step is 401 mV with slow cold transistors and fast passives and 166 mV with fast hot transistors and slow passives, against 288 mV at tt (`signoff sim bench/blocks.toml bbamp --corner tt,ss_cold_passives_fast,ff_hot_passives_slow`, schematic). The crossings of the other blocks were run on the schematic before the core was drawn, and have not been rerun since. With all four blocks drawn, the receiver was run once at the three crossings of the ranges on a scratch configuration with the crossing corners of `bench/blocks.toml` and every block extracted (`signoff sim` of `burst` at -45 dBm, `gain_temp` and `supply_rejection`). With slow cold transistors and fast passives the decision margin (clk rise on mid-bit) is 213.5 mV, the gain varies by at most 0.70 dB, and the supply rejection is 31.9 dB (21.4 dB in the worst of 30 mismatch samples). With fast hot transistors and slow passives they are 91.7 mV, 0.31 dB and 29.9 dB (26.2 dB). At ff, 1.08 V, 125 C the supply rejection is 29.6 dB (26.3 dB, `signoff sim signoff/moswur.toml supply_rejection --corner ff_hot --at vdd=1.08`). The burst and supply-rejection figures of these crossings were rerun after the rppd input coupling, and the gain variation, which bbamp does not touch, was not. Every burst bit was correct at each. With every clk rise 124.5 ns before mid-bit the burst was also run at ff, 1.08 V, 125 C with slow passives, the crossing where the first preamble 0 keeps least, and every bit was correct with 32.6 mV at that bit, under the 36 mV that the early-clk margin row holds at the three corners (listed in `signoff/pending`).
 
 With no carrier the baseband difference settles to zero and the latch decides a tie. In the noiseless schematic it then gives 1s. On silicon, noise and the latch's offset will set the idle bits. The specification judges only the burst's bits, so no row covers the idle output.
 
-What is not built or not met yet is listed in `signoff/pending`, which CI prints. It holds the model's agreement at ss_cold, the 3-sigma part at ff, 1.08 V, 125 C, and the two planned modes.
+What is not built or not met yet is listed in `signoff/pending`, which CI prints. It holds the 3-sigma part at ff, 1.08 V, 125 C, two figures at the crossing of fast hot transistors with slow passives at 1.08 V (the baseband's gain at 1 MHz and the first preamble 0's margin with an early clk), and the two planned modes.
 
 ## Drawn core
 
@@ -81,12 +81,12 @@ The datasheet (`doc/datasheet.md`, written by `make datasheet` from the CI run u
 
 ## Drawn baseband
 
-bbamp is drawn by `layout/bbamp.tcl` and gets the same KLayout step as rfcore. The cell is 109.0 by 283.9 um (30,945 um2), mirror-symmetric about its vertical axis with the p side on the left, so a coupling from vdd or a tail reaches both sides alike.
+bbamp is drawn by `layout/bbamp.tcl` and gets the same KLayout step as rfcore. The cell is 109.0 by 348.7 um (38,006 um2), mirror-symmetric about its vertical axis with the p side on the left, so a coupling from vdd or a tail reaches both sides alike.
 
 | Group | Placement, from the bottom |
 |---|---|
-| Cin_p, Cin_n | bottom row, mirror images |
-| Rin | twelve bars, p and n alternating, the n chain running down from the top so that a half turn of the array maps one chain onto the other, with vss shields above and below |
+| Cin_p, Cin_n | two 3 pF units a side in the bottom two rows, mirror images |
+| Rin | thirty rppd bars of 90 um, p and n alternating, the n chain running down from the top so that a half turn of the array maps one chain onto the other, with vss shields above and below |
 | stage 1 | dummy, M1p, M1n, M1n, M1p, dummy (two 24/2 um fingers a side), with Cbw_a and Cbw_b on either side |
 | tails | one row, t1 t2 t1 t2 Mref t2 t1 t2 t1, Mref in the middle |
 | stage 2 | the same ABBA with dummies, two 64/1 um fingers a side |
@@ -95,7 +95,7 @@ bbamp is drawn by `layout/bbamp.tcl` and gets the same KLayout step as rfcore. T
 | Rlat | eighteen bars, p and n alternating |
 | bias | Rcm, Rnb in ten bars, Rref, then Cvb, Ccm and Cnb |
 
-`signoff run signoff/bbamp.toml` finds no DRC error and an LVS match. Its rows are the baseband's gain at 1 MHz from det to bb (at least 28.5 dB, 1 dB under the schematic's lowest corner) and its upper -3 dB frequency (0.7 to 2.0 MHz), both on the extracted block at the three corners. The first drawing held the block's own supply rejection to 49 to 52 dB against 72 dB on the schematic, and the mended one reads 67.5, 67.7 and 67.4 dB at tt, ss_cold and ff_hot (the bbamp block bench run once on a scratch configuration with the extracted block, design notes).
+`signoff run signoff/bbamp.toml` finds no DRC error and an LVS match. Its rows are the baseband's gain at 1 MHz from det to bb (at least 28.5 dB, 1 dB under the schematic's lowest corner) and its upper -3 dB frequency (0.7 to 2.0 MHz), both on the extracted block at the three corners. The first drawing held the block's own supply rejection to 49 to 52 dB against 72 dB on the schematic, and the mended one reads 68.9, 67.1 and 70.9 dB at tt, ss_cold and ff_hot with the rppd input coupling (the bbamp block bench run once on a scratch configuration with the extracted block, design notes).
 
 ## Drawn test mux
 
@@ -170,16 +170,16 @@ The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simul
 
 (The model bench in the `.ci/run` named under Results, extracted rfcore and latch, bbamp schematic.) The model's noise is a seeded estimate from `.noise` at bb1, weighted by the latch coupling's high-pass, and the latch adds its own kT/C on 10 fF a side (DR-28). Neither is a periodic noise analysis, which ngspice does not have. The bb1 noise is 1.53, 1.34 and 1.49 mV rms at tt, ss_cold and ff_hot and 1.17 mV at ff, 1.08 V, 125 C (same runs), against 2.5, 2.2, 2.5 and 1.95 mV before the baseband's dominant pole, and most of it comes from the detector output, where its density is flat from about 300 kHz up and rises as flicker noise below. The model stands for it with a first-order process whose rms is the weighted total and whose corner follows from the density at 1 MHz. That corner reads about 2 MHz, above the 1.2 MHz pole, because the pole has already lowered the density at 1 MHz. The decisions that the sweep counts are 1 us apart, so what sets their errors is the rms at each decision, which the fit keeps, and not the correlation from one to the next.
 
-`make sweep` runs the model from -60 to -40 dBm in 1 dB steps with 0xA55A after a 12-bit preamble, 1,000 bursts a step, each from rest, with fixed seeds. It does so at tt, ss_cold, ff_hot and hot_low (ff_hot at 1.08 V), three times each: with no latch offset, and with the latch at the two 3-sigma bounds of 40 mismatch samples of the extracted latch at that condition (`make latch-offsets`). It writes the bit-error rate and the sensitivity at a rate of 1e-3 to `runs/sweep_CONDITION.md`, `runs/sweep_CONDITION_offset_low.md` and `runs/sweep_CONDITION_offset_high.md`. With the model-bench and latch-offset runs that it needs, it takes about 17 minutes on 8 cores, so CI does not run it.
+`make sweep` runs the model from -60 to -40 dBm in 1 dB steps with 0xA55A after a 12-bit preamble, 1,000 bursts a step, each from rest, with fixed seeds. It does so at tt, ss_cold, ff_hot and hot_low (ff_hot at 1.08 V), three times each: with no latch offset, and with the latch at the two 3-sigma bounds of 40 mismatch samples of the extracted latch at that condition (`make latch-offsets`). It writes the bit-error rate and the sensitivity at a rate of 1e-3 to `runs/sweep_CONDITION.md`, `runs/sweep_CONDITION_offset_low.md` and `runs/sweep_CONDITION_offset_high.md`. With the model-bench and latch-offset runs that it needs, `make -j8 sweep` takes about 10 minutes on 8 cores, so CI does not run it.
 
 | Condition | No latch offset | Low 3-sigma bound | High 3-sigma bound |
 |---|---|---|---|
-| tt | -52.6 dBm | -50.7 dBm (-19.0 mV) | -51.0 dBm (+20.4 mV) |
-| ss_cold | -52.0 dBm | -50.0 dBm (-14.8 mV) | -51.0 dBm (+16.1 mV) |
-| ff_hot | -50.4 dBm | -47.6 dBm (-24.2 mV) | -47.8 dBm (+25.6 mV) |
-| hot_low | -48.9 dBm | -45.0 dBm (-23.3 mV) | -45.4 dBm (+24.7 mV) |
+| tt | -52.6 dBm | -50.9 dBm (-19.0 mV) | -51.2 dBm (+20.4 mV) |
+| ss_cold | -52.3 dBm | -50.5 dBm (-14.8 mV) | -51.1 dBm (+16.1 mV) |
+| ff_hot | -50.4 dBm | -47.9 dBm (-24.2 mV) | -48.2 dBm (+25.6 mV) |
+| hot_low | -48.9 dBm | -45.4 dBm (-23.3 mV) | -45.8 dBm (+24.7 mV) |
 
-(Sensitivity at a bit-error rate of 1e-3, model, `runs/`, with every block extracted, 17 minutes on 8 cores and 63 minutes of CPU.) A part at the 3-sigma offset reaches 1e-3 only at -45.0 dBm at the hot, low-supply end of the ranges, so the specification's input level holds there with no decibel to spare, and the project's row at -46 dBm is missed (`signoff/pending`). Before the supply-rejection mend the same part reached -46.5 dBm there. The larger detector pair that the mend needed cost the detector gate 1.3 dB of swing, and the detector step falls with its square (design notes). With rfcore from its schematic and the other blocks extracted the part counts no error at -46 dBm there, because the drawn core reads about half the schematic's detector conversion at that crossing, which is the next thing to trace.
+(Sensitivity at a bit-error rate of 1e-3, model, `runs/`, with every block extracted, `make -j8 sweep` in 10 minutes on 8 cores and 71 minutes of CPU.) A part at the 3-sigma offset reaches 1e-3 only at -45.4 dBm at the hot, low-supply end of the ranges, so the specification's input level holds there with 0.4 dB to spare, and the project's row at -46 dBm is missed (`signoff/pending`). Before the supply-rejection mend the same part reached -46.5 dBm there, and before the rppd input coupling -45.0 dBm. The larger detector pair that the mend needed cost the detector gate 1.3 dB of swing, and the detector step falls with its square (design notes). With rfcore from its schematic and the other blocks extracted the part counts no error at -46 dBm there, because the drawn core reads about half the schematic's detector conversion at that crossing, which is the next thing to trace.
 
 `make tester MODE=count PIN=-45` sends the count command on the model's tester port and expects 104 to 152 ones of 256. MODE can also be count32, normal, bias or baseband.
 
@@ -218,7 +218,7 @@ The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simul
 
 ## Running
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout with its Python module, netgen, Python 3, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD with its flow scripts under `$FLOW_HOME` and Yosys, and `signoff`, the sign-off command. `make datasheet` also needs matplotlib, which `.ci/run` installs from `requirements.txt` when it is missing. Only a `signoff run` that ends in SIGNOFF PASS is signed off. signoff/rfcore.toml, bbamp.toml, latch.toml and testmux.toml end in SIGNOFF PASS. signoff/moswur.toml ends in SIGNOFF OPEN on two rows in `signoff/pending`: the model's agreement at ss_cold (2.1 dB against 1.5 dB, on a bit near zero) and the 3-sigma part's errors at ff, 1.08 V, 125 C (180 of 16,000 against 16). The list's other entries are the planned modes.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout with its Python module, netgen, Python 3, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD with its flow scripts under `$FLOW_HOME` and Yosys, and `signoff`, the sign-off command. `make datasheet` also needs matplotlib, which `.ci/run` installs from `requirements.txt` when it is missing. Only a `signoff run` that ends in SIGNOFF PASS is signed off. signoff/rfcore.toml, bbamp.toml, latch.toml and testmux.toml end in SIGNOFF PASS. signoff/moswur.toml ends in SIGNOFF OPEN on one row in `signoff/pending`, the 3-sigma part's errors at ff, 1.08 V, 125 C (102 of 16,000 against 16). The list's other entries are the two crossing figures, which no CI row judges, and the planned modes.
 
 On a fresh machine, this draws the core and decides the -45 dBm burst at tt and 1.2 V, and prints each decided bit against the sent one with its margin (`CORNER=ss_cold` or `CORNER=ff_hot` runs another corner at its own supply):
 
