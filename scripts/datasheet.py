@@ -840,8 +840,10 @@ def write_datasheet(signoff_run, out="doc/datasheet.md", config="signoff/moswur.
     add("")
     add(f"Figure 3 shows the -45 dBm burst at tt (an 8-bit alternating preamble, then 0xA5) at the latch input. "
         f"The latch decides on the clk rise nearest each mid-bit, and the margin is the latch-input difference "
-        f"on the correct side at that edge, as scripts/burst_decide.py finds it. This run has {errors or 'no'} bit "
-        f"errors, and its smallest margin is {1e3 * worst_volts:.1f} mV at bit {worst_bit}.")
+        f"on the correct side at that edge, as scripts/burst_decide.py finds it. This run puts a clk rise on each "
+        f"mid-bit. In use the clk runs free against the transmitter, so the deciding sample can lie up to 125 ns "
+        f"from mid-bit, and the early-clk rows of the results take it 124.5 ns before. This run has "
+        f"{errors or 'no'} bit errors, and its smallest margin is {1e3 * worst_volts:.1f} mV at bit {worst_bit}.")
     add("")
     add("![Burst at the latch input](datasheet_burst.png)")
     add("")

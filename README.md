@@ -28,11 +28,11 @@ Every figure of the sign-off benches below comes from `signoff run signoff/moswu
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| burst bit errors at -45 dBm | 0 | 0 | 0 | 0 |
-| burst bit errors at -42 dBm, 100 mV 20 MHz ripple, both worst phases | 0 | 0 | 0 | |
+| burst bit errors at -45 dBm, clk rise on mid-bit | 0 | 0 | 0 | 0 |
+| burst bit errors at -42 dBm, 100 mV 20 MHz ripple, both worst ripple phases, clk rise on mid-bit | 0 | 0 | 0 | |
 | burst bit errors at -51 dBm (stretch) | 0 | 0 | | |
-| decision margin at -45 dBm | at least 36 mV | 125.1 mV | 51.7 mV | 118.2 mV |
-| decision margin at ff, 1.08 V, 125 C | at least 36 mV | | | 56.3 mV |
+| decision margin at -45 dBm, clk rise on mid-bit | at least 36 mV | 125.1 mV | 51.7 mV | 118.2 mV |
+| decision margin at ff, 1.08 V, 125 C, clk rise on mid-bit | at least 36 mV | | | 56.3 mV |
 | supply current at -45 dBm | 500 uA | 281.0 uA | | |
 | ones counted over 0xA5 | 12 to 20 | 16 | | |
 | ones read by a tester polling at 71 kHz, 500 kHz, 909 kHz | 16 | 16, 16, 16 | | |
@@ -51,7 +51,7 @@ The thinnest margins are the cascode's at ff_hot (13.6 mV over its 60 mV) and th
 
 In the `.ci/run` on a clean clone that these figures come from (2026-12-24, commit 5f17c6c), the whole run took 29 min 0 s of wall time on 8 cores and 157.1 min of CPU time (155.8 min user, 1.3 min system). The wall time is inside the 30-minute budget by 1 minute, and the CPU time is over the 150-minute budget by 7.1 minutes, so CI would not yet fit the two-core machine within its limit. The run before the blocks were drawn took 23 min 14 s and 142.5 min. The carrier transients take most of it: the seven bursts of the receiver's rows took 3,888 s of ngspice analysis (426 to 742 s each), the three test-pad runs 2,258 s and the `make sim` burst 483 s, against 3,892 s, 1,860 s and about 500 s before. The extracted bbamp and testmux added about 400 s to the test pad, and by our estimate the burst's 10 ns step cap in its read-out saved about what the extracted bbamp added to the bursts (the cap saved 7% of a schematic burst, 234 against 253 s). KLU in place of ngspice's sparse solver gave 252 against 255 s on a schematic burst, so it was not adopted. The next cut is the carrier transients' own length, which has not been tried.
 
-The decision margin is the smallest latch-input difference on the correct side at the decision edges. Its limit of 36 mV covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (24.7 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, extracted latch, against 25.2 mV on the schematic with the ramp bench before it) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The baseband's dominant pole took the 20 MHz ripple residue at the latch input at tt from about 9 mV to 0.6 mV (the burst's phase search at -42 dBm with 100 mV of ripple, `signoff sim signoff/moswur.toml burst --corner tt --at pin_dbm=-42 --at ripple_vpp=0.1`, extracted rfcore and latch, bbamp schematic, against DR-14's schematic figure before the pole, not rerun since bbamp was drawn). The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
+The decision margin is the smallest latch-input difference on the correct side at the decision edges. The sign-off bursts put a clk rise on each mid-bit unless a row says otherwise. In use the clk runs free against the transmitter, so the deciding sample can lie anywhere up to 125 ns from mid-bit, and the early-clk rows move every clk rise 124.5 ns ahead of it, where the first preamble 0 has had the least time to leave the first 1. The limit of 36 mV holds at either phase and covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (24.7 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, extracted latch, against 25.2 mV on the schematic with the ramp bench before it) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The baseband's dominant pole took the 20 MHz ripple residue at the latch input at tt from about 9 mV to 0.6 mV (the burst's phase search at -42 dBm with 100 mV of ripple, `signoff sim signoff/moswur.toml burst --corner tt --at pin_dbm=-42 --at ripple_vpp=0.1`, extracted rfcore and latch, bbamp schematic, against DR-14's schematic figure before the pole, not rerun since bbamp was drawn). The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
 
 On the drawn core the return loss is -24.3, -23.5 and -26.6 dB at tt, ss_cold and ff_hot with the off-core match retuned to 91 nH and 0.30 pF (`gain` in `signoff run signoff/rfcore.toml`, extracted). The block benches of `bench/blocks.toml` run on the schematic only, and their figures (detector current and step, LNA loading by the detector, baseband gain) are in doc/design_review.rst. The bbamp block bench was rerun at the two range crossings after the rppd input coupling, and its smallest mid-bit margin for a 30 mV detector step is 401 mV with slow cold transistors and fast passives and 166 mV with fast hot transistors and slow passives, against 288 mV at tt (`signoff sim bench/blocks.toml bbamp --corner tt,ss_cold_passives_fast,ff_hot_passives_slow`, schematic). The crossings of the other blocks were run on the schematic before the core was drawn, and have not been rerun since. With all four blocks drawn, the receiver was run once at the three crossings of the ranges on a scratch configuration with the crossing corners of `bench/blocks.toml` and every block extracted (`signoff sim` of `burst` at -45 dBm, `gain_temp` and `supply_rejection`). With slow cold transistors and fast passives the decision margin (clk rise on mid-bit) is 213.5 mV, the gain varies by at most 0.70 dB, and the supply rejection is 31.9 dB (21.4 dB in the worst of 30 mismatch samples). With fast hot transistors and slow passives they are 91.7 mV, 0.31 dB and 29.9 dB (26.2 dB). At ff, 1.08 V, 125 C the supply rejection is 29.6 dB (26.3 dB, `signoff sim signoff/moswur.toml supply_rejection --corner ff_hot --at vdd=1.08`). The burst and supply-rejection figures of these crossings were rerun after the rppd input coupling, and the gain variation, which bbamp does not touch, was not. Every burst bit was correct at each. With every clk rise 124.5 ns before mid-bit the burst was also run at ff, 1.08 V, 125 C with slow passives, the crossing where the first preamble 0 keeps least, and every bit was correct with 32.6 mV at that bit, under the 36 mV that the early-clk margin row holds at the three corners (listed in `signoff/pending`).
 
