@@ -853,8 +853,8 @@ def write_datasheet(signoff_run, out="doc/datasheet.md", config="signoff/moswur.
 
     add("## Sensitivity from the model")
     add("")
-    add("The real-number model takes its parameters from block simulations at each corner, with the "
-        "extracted rfcore, and adds noise estimated from .noise at bb1 and a kT/C estimate for the latch, "
+    add("The real-number model takes its parameters from block simulations at each corner, with rfcore, "
+        "bbamp and the latch extracted, and adds noise estimated from .noise at bb1 and a kT/C estimate for the latch, "
         "because ngspice transients have no device noise. `make sweep` sends 0xA55A after a 12-bit "
         "preamble from rest at each level and records the bit-error rate. The sensitivity is the input "
         f"power from which every higher level stays at or below a bit-error rate of {sweep_record.TARGET_BER:g}.")

@@ -29,27 +29,30 @@ Every figure of the sign-off benches below comes from `signoff run signoff/moswu
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | burst bit errors at -45 dBm, clk rise on mid-bit | 0 | 0 | 0 | 0 |
+| the same with each clk rise 124.5 ns before mid-bit (own row) | 0 | 0 | 0 (0 at 1.32 V) | 0 |
 | burst bit errors at -42 dBm, 100 mV 20 MHz ripple, both worst ripple phases, clk rise on mid-bit | 0 | 0 | 0 | |
+| the same with each clk rise 124.5 ns before mid-bit (own rows) | 0 | 0 | 0 | |
 | burst bit errors at -51 dBm (stretch) | 0 | 0 | | |
-| decision margin at -45 dBm, clk rise on mid-bit | at least 36 mV | 125.1 mV | 51.7 mV | 118.2 mV |
-| decision margin at ff, 1.08 V, 125 C, clk rise on mid-bit | at least 36 mV | | | 56.3 mV |
-| supply current at -45 dBm | 500 uA | 281.0 uA | | |
+| decision margin at -45 dBm, clk rise on mid-bit (own row) | at least 36 mV | 162.7 mV | 99.5 mV | 132.7 mV |
+| decision margin at -45 dBm, clk rise 124.5 ns before mid-bit (own row) | at least 36 mV | 138.5 mV | 60.6 mV (117.7 mV at 1.32 V) | 143.4 mV |
+| decision margin at ff, 1.08 V, 125 C, clk rise on mid-bit (own row) | at least 36 mV | | | 63.4 mV |
+| supply current at -45 dBm | 500 uA | 280.9 uA | | |
 | ones counted over 0xA5 | 12 to 20 | 16 | | |
 | ones read by a tester polling at 71 kHz, 500 kHz, 909 kHz | 16 | 16, 16, 16 | | |
 | gain, port to detector gate | 18 dB | 23.1 dB | 21.2 dB | 23.9 dB |
 | gain variation, -40 to 125 C, worst supply | 1.5 dB (stretch 0.8) | | | 0.71 dB at 1.32 V (0.25 dB at best) |
-| supply rejection at 1 MHz | 20 dB | 33.9 dB | 37.0 dB | 26.6 dB |
-| supply rejection, worst of 30 mismatch samples | 20 dB (own rows: 26 dB at tt, 20 dB at ss_cold and ff_hot) | 27.9 dB | 26.4 dB | 23.6 dB |
+| supply rejection at 1 MHz | 20 dB | 33.3 dB | 36.3 dB | 25.8 dB |
+| supply rejection, worst of 30 mismatch samples | 20 dB (own rows: 26 dB at tt, 20 dB at ss_cold and ff_hot) | 27.6 dB | 25.7 dB | 23.5 dB |
 | detector gate ripple difference at 1 MHz (own row) | -60 dB | -81.1 dB | -82.9 dB | -72.3 dB |
 | M2 above saturation after the -45 dBm peak (own row) | at least 60 mV | 276.7 mV | 407.3 mV | 73.6 mV (98.4 mV at 1.08 V) |
 | latch offset, 3 sigma of 40 samples | 40 mV | 20.4 mV | | |
 | latch offset with no mismatch (own row) | 1 mV | -0.08 mV | -0.08 mV | -0.08 mV |
 | bit errors of 16,000 at -46 dBm, latch at 26 mV, model (own row) | 16 | 0 | 0 | 0 |
-| the same at ff, 1.08 V, 125 C, latch at 25 mV (own row, pending) | 16 | | | 180 |
+| the same at ff, 1.08 V, 125 C, latch at 25 mV (own row, pending) | 16 | | | 102 |
 
-The thinnest margins are the cascode's at ff_hot (13.6 mV over its 60 mV) and the worst mismatch sample at tt (1.9 dB over the project's 26 dB, 7.9 dB over the specification's 20 dB). The supply-rejection mend (DR-40, design notes) took the worst of 30 samples from 20.6, 15.2 and 19.9 dB at tt, ss_cold and ff_hot to 27.9, 26.4 and 23.6 dB. Its larger detector pair cost 1.3 dB of gain at the detector gate, and with it the 3-sigma part at ff, 1.08 V, 125 C, which now counts 180 errors of 16,000 at -46 dBm against 6 before and stands in `signoff/pending`. The decision margins fell with the gate's swing too (69.4 to 51.7 mV at ss_cold, 74.5 to 56.3 mV at the crossing) and keep 15.7 and 20.3 mV over their limit.
+With the clk rise on mid-bit the smallest margin is the first preamble 0 at ss_cold, 63.5 mV over its 36 mV limit, and at ff, 1.08 V, 125 C it keeps 27.4 mV. With every clk rise 124.5 ns early, the corner that the free-running clk can give, every bit is decided right at the three corners, at ss, 1.32 V, -40 C and under the ripple at tt and ss_cold, and the smallest margin is again the first preamble 0 at ss_cold, 24.6 mV over the limit (80.7 and 85.0 mV at the two ripple phases there, and 202.4 and 208.3 mV at tt, from the same run's burst log). The other thin margins are the cascode's at ff_hot (13.6 mV over its 60 mV) and the worst mismatch sample at tt (1.6 dB over the project's 26 dB, 7.6 dB over the specification's 20 dB). The rppd input coupling (DR-47, design notes) took the mid-bit margin at ss_cold from 51.7 to 99.5 mV and the 3-sigma part at ff, 1.08 V, 125 C from 180 to 102 errors of 16,000 at -46 dBm, which still stands in `signoff/pending`. Its larger Cin passes 0.7 dB more of the detector's own ripple difference, and the worst mismatch samples fell from 27.9, 26.4 and 23.6 dB to 27.6, 25.7 and 23.5 dB.
 
-In the `.ci/run` on a clean clone that these figures come from (2026-12-24, commit 5f17c6c), the whole run took 29 min 0 s of wall time on 8 cores and 157.1 min of CPU time (155.8 min user, 1.3 min system). The wall time is inside the 30-minute budget by 1 minute, and the CPU time is over the 150-minute budget by 7.1 minutes, so CI would not yet fit the two-core machine within its limit. The run before the blocks were drawn took 23 min 14 s and 142.5 min. The carrier transients take most of it: the seven bursts of the receiver's rows took 3,888 s of ngspice analysis (426 to 742 s each), the three test-pad runs 2,258 s and the `make sim` burst 483 s, against 3,892 s, 1,860 s and about 500 s before. The extracted bbamp and testmux added about 400 s to the test pad, and by our estimate the burst's 10 ns step cap in its read-out saved about what the extracted bbamp added to the bursts (the cap saved 7% of a schematic burst, 234 against 253 s). KLU in place of ngspice's sparse solver gave 252 against 255 s on a schematic burst, so it was not adopted. The next cut is the carrier transients' own length, which has not been tried.
+In the `.ci/run` on a clean clone that these figures come from (2026-12-25, commit 761119f), the whole run took 44 min 39 s of wall time on 8 cores and 254.9 min of CPU time (253.3 min user, 1.6 min system). Both are over budget, the wall time by 14.7 minutes and the CPU time by 104.9 minutes, and a two-core machine would need about 128 minutes, over its 120-minute limit (`signoff/pending`). The run before these changes took 29 min 0 s and 157.1 min. The carrier transients take most of it. The thirteen burst runs of the receiver's rows took 7,586 s of ngspice analysis to the end of their first burst (448 to 785 s each, and the four ripple runs then run a second burst of 18.5 us), and the three test-pad runs 2,710 s. The early-clk rows added six of those runs: four bursts at -45 dBm (448 to 480 s) and two ripple runs (654 and 679 s to the end of the first burst). The rppd input coupling made each receiver transient 8% slower per time point (a 6 us burst, 141 against 131 s beside the old bbamp under the same load), and its first drawing in sixty bars 19%. The bursts that no count row reads now stop after the burst, which saves about a tenth of a burst without ripple and a fifth with it. Trapezoidal integration at reltol 2e-3 instead of 1e-3 took 21% of the time points out of a burst and read every bit's margin 1.5 to 3.7% lower (tt, every clk rise 124.5 ns early). It would move every burst figure of the sign-off, so it was not adopted here, and the budget is the open item.
 
 The decision margin is the smallest latch-input difference on the correct side at the decision edges. The sign-off bursts put a clk rise on each mid-bit unless a row says otherwise. In use the clk runs free against the transmitter, so the deciding sample can lie anywhere up to 125 ns from mid-bit, and the early-clk rows move every clk rise 124.5 ns ahead of it, where the first preamble 0 has had the least time to leave the first 1. The limit of 36 mV holds at either phase and covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (24.7 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, extracted latch, against 25.2 mV on the schematic with the ramp bench before it) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The baseband's dominant pole took the 20 MHz ripple residue at the latch input at tt from about 9 mV to 0.6 mV (the burst's phase search at -42 dBm with 100 mV of ripple, `signoff sim signoff/moswur.toml burst --corner tt --at pin_dbm=-42 --at ripple_vpp=0.1`, extracted rfcore and latch, bbamp schematic, against DR-14's schematic figure before the pole, not rerun since bbamp was drawn). The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
 
@@ -57,7 +60,7 @@ On the drawn core the return loss is -24.3, -23.5 and -26.6 dB at tt, ss_cold an
 
 With no carrier the baseband difference settles to zero and the latch decides a tie. In the noiseless schematic it then gives 1s. On silicon, noise and the latch's offset will set the idle bits. The specification judges only the burst's bits, so no row covers the idle output.
 
-What is not built or not met yet is listed in `signoff/pending`, which CI prints. It holds the 3-sigma part at ff, 1.08 V, 125 C, two figures at the crossing of fast hot transistors with slow passives at 1.08 V (the baseband's gain at 1 MHz and the first preamble 0's margin with an early clk), and the two planned modes.
+What is not built or not met yet is listed in `signoff/pending`, which CI prints. It holds the 3-sigma part at ff, 1.08 V, 125 C, two figures at the crossing of fast hot transistors with slow passives at 1.08 V (the baseband's gain at 1 MHz and the first preamble 0's margin with an early clk), the CI time budget, and the two planned modes.
 
 ## Drawn core
 
@@ -95,7 +98,7 @@ bbamp is drawn by `layout/bbamp.tcl` and gets the same KLayout step as rfcore. T
 | Rlat | eighteen bars, p and n alternating |
 | bias | Rcm, Rnb in ten bars, Rref, then Cvb, Ccm and Cnb |
 
-`signoff run signoff/bbamp.toml` finds no DRC error and an LVS match. Its rows are the baseband's gain at 1 MHz from det to bb (at least 28.5 dB, 1 dB under the schematic's lowest corner) and its upper -3 dB frequency (0.7 to 2.0 MHz), both on the extracted block at the three corners. The first drawing held the block's own supply rejection to 49 to 52 dB against 72 dB on the schematic, and the mended one reads 68.9, 67.1 and 70.9 dB at tt, ss_cold and ff_hot with the rppd input coupling (the bbamp block bench run once on a scratch configuration with the extracted block, design notes).
+`signoff run signoff/bbamp.toml` finds no DRC error and an LVS match. Its rows are the baseband's gain at 1 MHz from det to bb (at least 28.5 dB, set 1 dB under the schematic's lowest corner before the rppd input coupling raised it to 30.8 dB) and its upper -3 dB frequency (0.7 to 2.0 MHz), both on the extracted block at the three corners. The first drawing held the block's own supply rejection to 49 to 52 dB against 72 dB on the schematic, and the mended one reads 68.9, 67.1 and 70.9 dB at tt, ss_cold and ff_hot with the rppd input coupling (the bbamp block bench run once on a scratch configuration with the extracted block, design notes).
 
 ## Drawn test mux
 
@@ -164,11 +167,11 @@ The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simul
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model against transistors at bb1, worst of the first four bits | 1.5 dB | 0.229 dB | 0.628 dB | 0.109 dB |
-| ones of 256 on the model at -45 dBm | 104 to 152 | 129 | 118 | 128 |
-| bit errors of 16,000 at -46 dBm, latch at 26 mV (25 mV at ff, 1.08 V, 125 C) | 16 | 0 | 0 | 0 (6 at 1.08 V) |
+| model against transistors at bb1, worst of the first four bits | 1.5 dB | 0.372 dB | 0.616 dB | 0.233 dB |
+| ones of 256 on the model at -45 dBm | 104 to 152 | 128 | 126 | 128 |
+| bit errors of 16,000 at -46 dBm, latch at 26 mV (25 mV at ff, 1.08 V, 125 C) | 16 | 0 | 0 | 0 (102 at 1.08 V) |
 
-(The model bench in the `.ci/run` named under Results, extracted rfcore and latch, bbamp schematic.) The model's noise is a seeded estimate from `.noise` at bb1, weighted by the latch coupling's high-pass, and the latch adds its own kT/C on 10 fF a side (DR-28). Neither is a periodic noise analysis, which ngspice does not have. The bb1 noise is 1.53, 1.34 and 1.49 mV rms at tt, ss_cold and ff_hot and 1.17 mV at ff, 1.08 V, 125 C (same runs), against 2.5, 2.2, 2.5 and 1.95 mV before the baseband's dominant pole, and most of it comes from the detector output, where its density is flat from about 300 kHz up and rises as flicker noise below. The model stands for it with a first-order process whose rms is the weighted total and whose corner follows from the density at 1 MHz. That corner reads about 2 MHz, above the 1.2 MHz pole, because the pole has already lowered the density at 1 MHz. The decisions that the sweep counts are 1 us apart, so what sets their errors is the rms at each decision, which the fit keeps, and not the correlation from one to the next.
+(The model bench in the `.ci/run` named under Results, every block extracted.) The model's noise is a seeded estimate from `.noise` at bb1, weighted by the latch coupling's high-pass, and the latch adds its own kT/C on 10 fF a side (DR-28). Neither is a periodic noise analysis, which ngspice does not have. The bb1 noise is 1.62, 1.43 and 1.54 mV rms at tt, ss_cold and ff_hot and 1.20 mV at ff, 1.08 V, 125 C (same runs), against 2.5, 2.2, 2.5 and 1.95 mV before the baseband's dominant pole, and most of it comes from the detector output, where its density is flat from about 300 kHz up and rises as flicker noise below. The model stands for it with a first-order process whose rms is the weighted total and whose corner follows from the density at 1 MHz. That corner reads about 1.8 MHz, above the 1.3 MHz pole at tt, because the pole has already lowered the density at 1 MHz. The decisions that the sweep counts are 1 us apart, so what sets their errors is the rms at each decision, which the fit keeps, and not the correlation from one to the next.
 
 `make sweep` runs the model from -60 to -40 dBm in 1 dB steps with 0xA55A after a 12-bit preamble, 1,000 bursts a step, each from rest, with fixed seeds. It does so at tt, ss_cold, ff_hot and hot_low (ff_hot at 1.08 V), three times each: with no latch offset, and with the latch at the two 3-sigma bounds of 40 mismatch samples of the extracted latch at that condition (`make latch-offsets`). It writes the bit-error rate and the sensitivity at a rate of 1e-3 to `runs/sweep_CONDITION.md`, `runs/sweep_CONDITION_offset_low.md` and `runs/sweep_CONDITION_offset_high.md`. With the model-bench and latch-offset runs that it needs, `make -j8 sweep` takes about 10 minutes on 8 cores, so CI does not run it.
 
@@ -218,14 +221,16 @@ The model bench (`model` in signoff/moswur.toml, `scripts/model_bench.py`) simul
 
 ## Running
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout with its Python module, netgen, Python 3, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD with its flow scripts under `$FLOW_HOME` and Yosys, and `signoff`, the sign-off command. `make datasheet` also needs matplotlib, which `.ci/run` installs from `requirements.txt` when it is missing. Only a `signoff run` that ends in SIGNOFF PASS is signed off. signoff/rfcore.toml, bbamp.toml, latch.toml and testmux.toml end in SIGNOFF PASS. signoff/moswur.toml ends in SIGNOFF OPEN on one row in `signoff/pending`, the 3-sigma part's errors at ff, 1.08 V, 125 C (102 of 16,000 against 16). The list's other entries are the two crossing figures, which no CI row judges, and the planned modes.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout with its Python module, netgen, Python 3, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD with its flow scripts under `$FLOW_HOME` and Yosys, and `signoff`, the sign-off command. `make datasheet` also needs matplotlib, which `.ci/run` installs from `requirements.txt` when it is missing. Only a `signoff run` that ends in SIGNOFF PASS is signed off. signoff/rfcore.toml, bbamp.toml, latch.toml and testmux.toml end in SIGNOFF PASS. signoff/moswur.toml ends in SIGNOFF OPEN on one row in `signoff/pending`, the 3-sigma part's errors at ff, 1.08 V, 125 C (102 of 16,000 against 16). The list's other entries are the two crossing figures, which no CI row judges, the CI time budget, and the planned modes.
 
 On a fresh machine, this draws the core and decides the -45 dBm burst at tt and 1.2 V, and prints each decided bit against the sent one with its margin (`CORNER=ss_cold` or `CORNER=ff_hot` runs another corner at its own supply):
 
     make sim PIN=-45
 
-and this installs what CI needs and passes the tests, which end in `signoff run` on each configuration in signoff/:
+signoff then prints a `row ... met` line for every row of the burst bench whose figure the run prints, also for rows whose own conditions are other ones. Of those lines, the run measures only the rows at -45 dBm with no ripple and the clk on mid-bit at that corner (at tt: `receive`, `receive_typical`, `supply_current`, `tester_count_burst` and `decision_margin`). The early-clk, ripple, -51 dBm and 1.08 V rows are measured by `signoff run`.
+
+This installs what CI needs and passes the tests, which end in `signoff run` on each configuration in signoff/:
 
     .ci/run
 
-`make layout pex` draws the four blocks into build/layout/ and writes their capacitance-only extractions to build/extracted/. `make test` is the test command that `.ci/run` calls. `make corners` runs the main benches at the three corners, and `make mc` the fixed-seed mismatch runs of the short benches. `make datasheet` writes doc/datasheet.md and doc/datasheet_*.png. It takes the whole `signoff run signoff/moswur.toml` in build/signoff/moswur (after `make test`), the burst of `make sim PIN=-45` and the records in runs/, and runs whichever is missing, which from a clean clone takes about an hour on two cores (`DATASHEET_JOBS=8` halves it).
+`make layout pex` draws the four blocks into build/layout/ and writes their capacitance-only extractions to build/extracted/. `make test` is the test command that `.ci/run` calls. `make corners` runs the main benches at the three corners, and `make mc` the fixed-seed mismatch runs of the short benches. `make datasheet` writes doc/datasheet.md and doc/datasheet_*.png. It takes the whole `signoff run signoff/moswur.toml` in build/signoff/moswur (after `make test`), the burst of `make sim PIN=-45` and the records in runs/, and runs whichever is missing, which from a clean clone takes about two hours on two cores by the CPU time of the CI run under Results.
