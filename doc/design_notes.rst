@@ -249,7 +249,7 @@ The repair was chosen on the bbamp block bench (``bench/blocks/bbamp.spice`` wit
 
 The first drawing of that repair (1.39 Mohm of Rin in sixty 90 um bars) passed DRC and LVS, but its 48 extra r3_cmc instances and their extracted capacitors made every receiver transient 19% slower (a 6 us burst run beside the old design, same load). Fix: Cin is now 6 pF a side in two 3 pF units and Rin 0.70 Mohm in fifteen bars a side, which keeps the time constant and costs 8% instead. The larger Cin also gives the pair's gate more of the signal, so the input corner reads 33, 28 and 39 kHz at tt, ss_cold and ff_hot, against 24, 15 and 41 kHz with rhigh. The two bandwidth capacitors are 0.80 pF each, and the pole reads 1.33, 1.06 and 1.84 MHz (block bench, extracted bbamp).
 
-With every block extracted, the first 0 with each clk rise 124.5 ns early now keeps 117.7 mV at ss, 1.32 V, -40 C, 60.6 mV at ss_cold, 138.5 mV at tt and 143.4 mV at ff_hot (bit 12 there), at -45 dBm (same command). Under the 100 mV ripple at -42 dBm it keeps 80.7 and 85.0 mV at the two ripple phases at ss_cold and 202.4 and 208.3 mV at tt, with the ripple residue at the early edges within 1.7 mV. The review of the repair (design review) put the smallest early margin at the crossing of fast hot transistors with wcs passives at 1.08 V, where the receiver reads 32.6 mV with every bit correct (``signoff sim`` of ``burst`` on a scratch configuration with that corner, extracted). That is under the 36 mV that ``decision_margin_early_clk`` holds at the three corners, and it stands in ``signoff/pending``. The same review found the baseband's gain from det to bb at 1 MHz at 27.9 dB at that crossing (extracted), under the 28.5 dB that ``bb_gain`` holds at its corners. It read 26.2 to 26.8 dB on the schematic before the repair, and it is listed too.
+With every block extracted, the first 0 with each clk rise 124.5 ns early now keeps 117.7 mV at ss, 1.32 V, -40 C, 60.6 mV at ss_cold, 138.5 mV at tt and 143.4 mV at ff_hot (bit 12 there), at -45 dBm (same command). Under the 100 mV ripple at -42 dBm it keeps 80.7 and 85.0 mV at the two ripple phases at ss_cold and 202.4 and 208.3 mV at tt, with the ripple residue at the early edges within 1.7 mV. A review of the repair by a reviewer who saw only the specification and the repair plan put, on its own block bench, the smallest early margin at the crossing of fast hot transistors with wcs passives at 1.08 V, where the receiver reads 32.6 mV with every bit correct (``signoff sim`` of ``burst`` on a scratch configuration with that corner, extracted). That is under the 36 mV that ``decision_margin_early_clk`` holds at the three corners, and it stands in ``signoff/pending``. The same review found the baseband's gain from det to bb at 1 MHz at 27.9 dB at that crossing (extracted), under the 28.5 dB that ``bb_gain`` holds at its corners. It read 26.2 to 26.8 dB on the schematic before the repair, and it is listed too.
 
 On the model the 3-sigma part at ff, 1.08 V, 125 C now counts 102 errors of 16,000 at -46 dBm, against 180, and the other three corners keep 0. The bb1 noise rose from 1.53, 1.34 and 1.49 mV rms to 1.62, 1.43 and 1.54 mV at tt, ss_cold and ff_hot with the higher pole, and the larger Cin adds about 0.7 dB of signal. The model's agreement at ss_cold, 2.1 dB on the first 0 before, reads 0.62 dB, because that bit now sits well below zero at bb1 (``signoff sim signoff/moswur.toml model``, every block extracted). The worst of 30 mismatch samples of the supply rejection reads 27.6, 25.7 and 23.5 dB at tt, ss_cold and ff_hot, against 27.9, 26.4 and 23.6 dB, because the larger Cin passes 0.7 dB more of the detector's own ripple difference to the baseband (``signoff sim signoff/moswur.toml supply_rejection --samples 30``, extracted). The block's own rejection on the extracted bbamp is 68.9, 67.1 and 70.9 dB at tt, ss_cold and ff_hot (the bbamp block bench on a scratch configuration with the layout). The cell is now 109.0 by 348.7 um (38,006 um2, from 30,945).
 

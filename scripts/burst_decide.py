@@ -179,7 +179,8 @@ def main(folder):
         per_phase[figure] = sum(sent != got for sent, got in zip(bits, decided))
         edges = decision_edges(timing, bits, time, clock)
         lead = sum(timing["tstart"] + (index + 0.5) * timing["tbit"] - edge for index, edge in enumerate(edges))
-        print(f"{name}: clk rise {1e9 * lead / len(edges):.1f} ns before mid-bit")
+        lead_ns = 1e9 * lead / len(edges)
+        print(f"{name}: clk rise {abs(lead_ns):.1f} ns {'before' if lead_ns >= 0 else 'after'} mid-bit")
         print(f"{name}: bit  sent  decided  margin_mv")
         for index, (sent, got, volts) in enumerate(zip(bits, decided, margin)):
             flag = "  error" if sent != got else ""

@@ -79,6 +79,15 @@ def sent_bit(time, latency=100e-9, bits=BITS):
     return int(bits[index]) if 0 <= index < len(bits) else 0
 
 
+def drop_param(folder, name):
+    """Remove the line of one parameter from the run's parameter file."""
+    path = os.path.join(folder, "burst_params.txt")
+    with open(path) as handle:
+        kept = [line for line in handle if line.split()[0] != name]
+    with open(path, "w") as handle:
+        handle.writelines(kept)
+
+
 def run_script(folder):
     result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
     figures = {}
@@ -195,20 +204,12 @@ class KnownAnswers(unittest.TestCase):
 
     def test_missing_read_out_flag_fails(self):
         write_run(self.folder, sent_bit, count_frame=16)
-        path = os.path.join(self.folder, "burst_params.txt")
-        with open(path) as handle:
-            kept = [line for line in handle if line.split()[0] != "readout"]
-        with open(path, "w") as handle:
-            handle.writelines(kept)
+        drop_param(self.folder, "readout")
         self.assertNotEqual(run_script(self.folder)[0], 0)
 
     def test_missing_clk_lead_fails(self):
         write_run(self.folder, sent_bit, count_frame=16)
-        path = os.path.join(self.folder, "burst_params.txt")
-        with open(path) as handle:
-            kept = [line for line in handle if not line.startswith("clk_lead")]
-        with open(path, "w") as handle:
-            handle.writelines(kept)
+        drop_param(self.folder, "clk_lead")
         self.assertNotEqual(run_script(self.folder)[0], 0)
 
     def write_second_phase(self, decision, latch=clean_latch):
@@ -322,11 +323,7 @@ class KnownAnswers(unittest.TestCase):
 
     def test_missing_ripple_parameter_fails(self):
         write_run(self.folder, sent_bit, count_frame=16)
-        path = os.path.join(self.folder, "burst_params.txt")
-        with open(path) as handle:
-            kept = [line for line in handle if not line.startswith("ripple")]
-        with open(path, "w") as handle:
-            handle.writelines(kept)
+        drop_param(self.folder, "ripple")
         self.assertNotEqual(run_script(self.folder)[0], 0)
 
     def test_missing_wave_fails(self):
@@ -362,11 +359,7 @@ class KnownAnswers(unittest.TestCase):
 
     def test_missing_readout_parameter_fails(self):
         write_run(self.folder, sent_bit, count_frame=1)
-        path = os.path.join(self.folder, "burst_params.txt")
-        with open(path) as handle:
-            kept = [line for line in handle if not line.startswith("readout_period")]
-        with open(path, "w") as handle:
-            handle.writelines(kept)
+        drop_param(self.folder, "readout_period")
         self.assertNotEqual(run_script(self.folder)[0], 0)
 
 
