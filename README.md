@@ -52,7 +52,7 @@ Every figure of the sign-off benches below comes from `signoff run signoff/moswu
 
 With the clk rise on mid-bit the smallest margin is the first preamble 0 at ss_cold, 63.5 mV over its 36 mV limit, and at ff, 1.08 V, 125 C it keeps 27.4 mV. With every clk rise 124.5 ns early, the corner that the free-running clk can give, every bit is decided right at the three corners, at ss, 1.32 V, -40 C and under the ripple at tt and ss_cold, and the smallest margin is again the first preamble 0 at ss_cold, 24.6 mV over the limit (80.7 and 85.0 mV at the two ripple phases there, and 202.4 and 208.3 mV at tt, from the same run's burst log). The other thin margins are the cascode's at ff_hot (13.6 mV over its 60 mV) and the worst mismatch sample at tt (1.6 dB over the project's 26 dB, 7.6 dB over the specification's 20 dB). The rppd input coupling (DR-47, design notes) took the mid-bit margin at ss_cold from 51.7 to 99.5 mV and the 3-sigma part at ff, 1.08 V, 125 C from 180 to 102 errors of 16,000 at -46 dBm, which still stands in `signoff/pending`. Its larger Cin passes 0.7 dB more of the detector's own ripple difference, and the worst mismatch samples fell from 27.9, 26.4 and 23.6 dB to 27.6, 25.7 and 23.5 dB.
 
-In the `.ci/run` on a clean clone that these figures come from (2026-12-25, commit 761119f), the whole run took 44 min 39 s of wall time on 8 cores and 254.9 min of CPU time (253.3 min user, 1.6 min system). Both are over budget, the wall time by 14.7 minutes and the CPU time by 104.9 minutes, and a two-core machine would need about 128 minutes, over its 120-minute limit (`signoff/pending`). The run before these changes took 29 min 0 s and 157.1 min. The carrier transients take most of it. The thirteen burst runs of the receiver's rows took 7,586 s of ngspice analysis to the end of their first burst (448 to 785 s each, and the four ripple runs then run a second burst of 18.5 us), and the three test-pad runs 2,710 s. The early-clk rows added six of those runs: four bursts at -45 dBm (448 to 480 s) and two ripple runs (654 and 679 s to the end of the first burst). The rppd input coupling made each receiver transient 8% slower per time point (a 6 us copy of the burst deck, 141 against 131 s of analysis with the old bbamp beside it under the same load, `signoff sim` on scratch configurations, every block extracted), and its first drawing in sixty bars 19%. The bursts that no count row reads now stop after the burst, which saves about a tenth of a burst without ripple and a fifth with it. Trapezoidal integration at reltol 2e-3 instead of 1e-3 took 21% of the time points out of a burst and read every bit's margin 1.5 to 3.7% lower (a copy of the burst deck at tt with every clk rise 124.5 ns early, `signoff sim` on a scratch configuration, every block extracted). It would move every burst figure of the sign-off, so it was not adopted here, and the budget is the open item.
+In the `.ci/run` on a clean clone that these figures come from (2026-12-25, commit 5b7e531), the whole run took 43 min 44 s of wall time on 8 cores and 250.5 min of CPU time (249.0 min user, 1.6 min system). Both are over budget, the wall time by 13.7 minutes and the CPU time by 100.5 minutes, and a two-core machine would need about 125 minutes, over its 120-minute limit (`signoff/pending`). The run before these changes took 29 min 0 s and 157.1 min. The carrier transients take most of it. The thirteen burst runs of the receiver's rows took 7,586 s of ngspice analysis to the end of their first burst (448 to 785 s each, and the four ripple runs then run a second burst of 18.5 us), and the three test-pad runs 2,710 s. The early-clk rows added six of those runs: four bursts at -45 dBm (448 to 480 s) and two ripple runs (654 and 679 s to the end of the first burst). The rppd input coupling made each receiver transient 8% slower per time point (a 6 us copy of the burst deck, 141 against 131 s of analysis with the old bbamp beside it under the same load, `signoff sim` on scratch configurations, every block extracted), and its first drawing in sixty bars 19%. The bursts that no count row reads now stop after the burst, which saves about a tenth of a burst without ripple and a fifth with it. Trapezoidal integration at reltol 2e-3 instead of 1e-3 took 21% of the time points out of a burst and read every bit's margin 1.5 to 3.7% lower (a copy of the burst deck at tt with every clk rise 124.5 ns early, `signoff sim` on a scratch configuration, every block extracted). It would move every burst figure of the sign-off, so it was not adopted here, and the budget is the open item.
 
 The decision margin is the smallest latch-input difference on the correct side at the decision edges. The sign-off bursts put a clk rise on each mid-bit unless a row says otherwise. In use the clk runs free against the transmitter, so the deciding sample can lie anywhere up to 125 ns from mid-bit, and the early-clk rows move every clk rise 124.5 ns ahead of it, where the first preamble 0 has had the least time to leave the first 1. The limit of 36 mV holds at either phase and covers the latch's 3-sigma offset at ff, 1.08 V, 125 C (24.7 mV from 40 samples, `signoff sim signoff/moswur.toml latch_offset --corner ff_hot --at vdd=1.08 --samples 40`, extracted latch, against 25.2 mV on the schematic with the ramp bench before it) and the 10 mV that the ripple cost there. The transient has no noise, so noise is not in that budget. The 20 MHz ripple residue at the latch input, at the clk edges of the burst's carrier-free phase search, is at most 1.2 mV at tt and 0.9 mV at ss_cold with the clk rise on mid-bit, and 1.7 and 1.4 mV with it 124.5 ns early (the ripple rows' runs in the `.ci/run` named above, every block extracted). Before the baseband's dominant pole it was about 9 mV at tt (DR-14, schematic). The detector's weak-inversion law and the baseband gm fall with temperature, so the baseband reference is rhigh against rppd loads and its current rises from 3.4 uA at ss_cold to 9.0 uA at ff, 1.08 V, 125 C. Before that change the margin at the crossing was 21.0 mV (schematic).
 

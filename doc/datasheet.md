@@ -323,4 +323,4 @@ These limits are not met or not built yet, as listed in signoff/pending.
 | moswur:spec:part_errors_hot_low | a part at the latch's 3-sigma offset counts 102 of 16,000 at -46 dBm at ff, 1.08 V, 125 C (best 6, with the 4/0.3 um detector pair before the supply-rejection mend); the 8/0.6 um pair and the lower cascode tap cost 1.8 dB of gate swing. Attempts: the baseband noise bandwidth (6 errors), the larger pair on the drawn core (180), and the same circuit with rfcore from its schematic (0, also with 0.45 pF couplings or 58 um loads), whose detector conversion reads 16.2 V/V2 against 7.9 on the drawn core. The rppd input coupling, 6 pF Cin and smaller bandwidth capacitors took it from 180 to 102. Design notes, 3-sigma part after the supply-rejection mend |
 | bb_gain_hot_low_passives_slow | the baseband's gain from det to bb at 1 MHz reads 27.9 dB at ff, 1.08 V, 125 C with wcs passives, under the 28.5 dB that bb_gain holds at tt, ss_cold and ff_hot (extracted bbamp, crossing run outside CI); the review of the rppd input coupling found it at 26.2 to 26.8 dB on the schematic before that change; no row covers the crossing yet |
 | decision_margin_early_clk_hot_low_passives_slow | with each clk rise 124.5 ns before mid-bit the -45 dBm burst keeps every bit but only 32.6 mV at the first preamble 0 at ff, 1.08 V, 125 C with wcs passives, under the 36 mV that decision_margin_early_clk holds at tt, ss_cold and ff_hot (crossing run outside CI, every block extracted); a higher stage-1 pole would spend the bandwidth row's margin at ff_hot |
-| ci_budget | the clean-clone .ci/run took 44 min 39 s on 8 cores and 254.9 min of CPU (budget 30 min and 150 min); a two-core machine would need about 128 min against its 120. The carrier transients take most of it (README, Results); trapezoidal integration at reltol 2e-3 was measured at 21% fewer time points and 1.5 to 3.7% lower margins and not adopted |
+| ci_budget | the clean-clone .ci/run took 43 min 44 s on 8 cores and 250.5 min of CPU (budget 30 min and 150 min); a two-core machine would need about 125 min against its 120. The carrier transients take most of it (README, Results); trapezoidal integration at reltol 2e-3 was measured at 21% fewer time points and 1.5 to 3.7% lower margins and not adopted |
